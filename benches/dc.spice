@@ -1,0 +1,18 @@
+yarrow-sense gain, switching transient and supply current at one DC input
+
+.include $ROOT/benches/harness.spice
+.include $ROOT/ip/yarrow_cfia.spice
+* phase lines leave 60 ns after their clock edge; with the largest time step shorter than
+* that, d_cosim never cuts back a step that Icarus has already simulated past
+.model timing d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/timing_cosim.vvp"] delay=60n
+
+vhalf_p src_p cm {vdiff/2}
+vhalf_n cm src_n {vdiff/2}
+
+.control
+save v(out) v(ref) v(a_op) v(a_on) v(b_op) v(b_on) i(vsup)
+tran 50n 120u 0 50n
+wrdata wave.txt v(out) v(ref) v(a_op) v(a_on) v(b_op) v(b_on) i(vsup)
+rusage time
+.endc
+.end

@@ -1,0 +1,75 @@
+#!/usr/bin/env python3
+"""Run a whole-circuit deck once per input condition, each in its own ngspice process, then measure.
+
+d_cosim starts its Verilog simulation once per ngspice process, so a deck cannot run a
+second transient. Each condition is therefore a process of its own, and every process
+gets the same header, so the same seed and the same mismatch sample.
+"""
+
+import os
+import pathlib
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+
+CONDITIONS = {
+    "offset": [{"vcm": -0.1}, {"vcm": 0.0}, {"vcm": 0.3}],
+    "dc": [{"vcm": 0.0, "vdiff": 1e-3}, {"vcm": 0.0, "vdiff": 9e-3}],
+}
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise RuntimeError(f"{name} is not set: this bench runs under signoff")
+    return value
+
+
+def deck_text(bench, condition, header, netlist):
+    lines = (ROOT / "benches" / f"{bench}.spice").read_text().replace("$ROOT", str(ROOT)).splitlines()
+    parameters = " ".join(f"{name}={value:g}" for name, value in condition.items())
+    body = [lines[0], f".include {header}", f".include {netlist}", f".param {parameters}"] + lines[1:]
+    return "\n".join(body) + "\n"
+
+
+def run(bench):
+    folder = pathlib.Path(environment("SIGNOFF_DIR"))
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    for index, condition in enumerate(CONDITIONS[bench], start=1):
+        work = folder / f"{bench}{index}"
+        work.mkdir(parents=True, exist_ok=True)
+        (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+        (work / "run.sp").write_text(deck_text(bench, condition, header, netlist))
+        with open(work / "run.log", "w") as log:
+            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+        text = (work / "run.log").read_text(errors="replace")
+        if result.returncode != 0 or "\nError" in text or "simulation interrupted" in text.lower():
+            raise RuntimeError(f"{work / 'run.log'}: ngspice failed (exit {result.returncode})")
+        wave = work / "wave.txt"
+        if not wave.exists():
+            raise RuntimeError(f"{wave}: not written")
+        (folder / f"{bench}{index}.txt").write_bytes(wave.read_bytes())
+        for line in text.splitlines():
+            if "Total analysis time" in line:
+                print(f"{bench}{index}: {line.strip()}", file=sys.stderr)
+    return measure.main([bench, "--dir", str(folder)])
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in CONDITIONS:
+        print(f"usage: variants.py {{{','.join(CONDITIONS)}}}", file=sys.stderr)
+        return 2
+    try:
+        return run(sys.argv[1])
+    except (RuntimeError, OSError) as error:
+        print(f"variants {sys.argv[1]}: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,85 @@
+import dataclasses
+
+from sizing.common import fixed, mos, scaled
+
+PAIR_CURRENT = 5e-6
+UNIT_CURRENT = 0.625e-6
+TOP_CURRENT = 3.125e-6
+AZ_CURRENT = UNIT_CURRENT
+CMC_CURRENT = 2 * UNIT_CURRENT
+SINK_CURRENT = 2 * PAIR_CURRENT + AZ_CURRENT + TOP_CURRENT
+BIAS_CURRENT = 5e-6
+SHIFT_CURRENT = 1.875e-6
+
+
+def units(name, unit, current, reason):
+    """A pMOS source made of whole unit fingers, so narrow-width effects cancel in the ratio."""
+    count = round(current / UNIT_CURRENT)
+    return dataclasses.replace(scaled(name, unit, count, reason), nf=count)
+
+
+def rows(tables):
+    pair = mos("xgin_*", "pfet_01v8", l=0.25, gm_id=17.8, i_d=PAIR_CURRENT, tables=tables,
+               reason="g_in, 100 um2 for 1.5 mV sigma, short so vsg fits 0.31 V cm at ss_cold")
+    unit = mos("unit", "pfet_01v8", l=4.0, gm_id=13, i_d=UNIT_CURRENT, tables=tables,
+               reason="pMOS source unit, 5 um wide so every mirror ratio holds")
+    cascode = mos("xtcas_*", "pfet_01v8", l=1.0, gm_id=15, i_d=2 * PAIR_CURRENT, tables=tables,
+                  reason="tail cascode, 0.3% tail match over common mode")
+    sink = mos("xsink_*", "nfet_01v8", l=8.0, gm_id=12, i_d=SINK_CURRENT, tables=tables,
+               reason="fold sink, long and wide so flicker stays under the thermal floor")
+    fold_cascode = mos("xncas_*", "nfet_01v8_lvt", l=2.0, gm_id=18, i_d=TOP_CURRENT, tables=tables,
+                       reason="fold cascode, lvt so its gate stays under the booster pair at ff_hot")
+    booster = mos("xbin_*", "pfet_01v8", l=0.5, gm_id=17.6, i_d=UNIT_CURRENT, tables=tables,
+                  reason="cascode booster pair, short pfet so its sources stay above the cascode gate")
+    return [
+        # transconductors
+        pair,
+        scaled("xgfb_*", pair, 1, "g_fb, equal to g_in"),
+        mos("xaz_*", "pfet_01v8_lvt", l=1.0, gm_id=15, i_d=AZ_CURRENT, tables=tables,
+            reason="g_az, lvt for gate range 0.3 to 0.72 V"),
+        fixed("xr_az_*", "res_high_po", w=0.35, l=110.0,
+              reason="g_az degeneration, g_in/50 and linear over the nulling range"),
+
+        # pMOS sources, all from one unit
+        units("xtcm_*", unit, CMC_CURRENT, "top source, part steered by cmc, twice the cmc diode"),
+        units("xdp", unit, BIAS_CURRENT, "ibp diode"),
+        units("xtail_*", unit, 2 * PAIR_CURRENT, "pair tail, 10 uA"),
+        units("xtaz_*", unit, AZ_CURRENT, "g_az tail"),
+        units("xtop_*", unit, TOP_CURRENT - CMC_CURRENT, "top source, fixed part"),
+        units("xbcn_s", unit, SHIFT_CURRENT, "fold reference current"),
+
+        # cascodes
+        cascode,
+        scaled("xpcas_*", cascode, TOP_CURRENT / (2 * PAIR_CURRENT), "top cascode, density of the tail cascode"),
+        fold_cascode,
+
+        # nMOS sinks
+        sink,
+        scaled("xdn", sink, BIAS_CURRENT / SINK_CURRENT, "ibn diode, density of the fold sinks"),
+        scaled("xbcp_s", sink, SHIFT_CURRENT / SINK_CURRENT, "pMOS cascode gate current"),
+
+        # cascode gate voltages
+        scaled("xbcp_d", cascode, SHIFT_CURRENT / (2 * PAIR_CURRENT), "pMOS cascode gate diode"),
+        fixed("xr_cp_*", "res_high_po", w=0.35, l=36.0, reason="0.25 V across the pMOS sources"),
+        fixed("xr_cn_*", "res_high_po", w=0.35, l=32.0, reason="fold reference near 0.24 V"),
+
+        # cascode boosters
+        units("xbt_*", unit, 2 * UNIT_CURRENT, "booster tail"),
+        booster,
+        scaled("xbrf_*", booster, 1, "booster reference half"),
+        mos("xbl_*", "nfet_01v8", l=8.0, gm_id=8, i_d=UNIT_CURRENT, tables=tables,
+            reason="booster mirror load, long and strongly inverted for low flicker"),
+        fixed("xcb_*", "cap_mim_m3_1", w=16.0, l=16.0,
+              reason="booster compensation, 0.5 pF for a booster crossing near 2 MHz under the fold-node pole"),
+
+        # output common mode
+        fixed("xcc_*", "cap_mim_m3_1", w=22.0, l=22.0, reason="output common-mode compensation, 1 pF"),
+
+        # switches
+        fixed("xsi_*", "nfet_01v8", w=1.0, l=0.15, reason="input switch, small for low charge injection"),
+        fixed("xso_*", "nfet_01v8", w=2.0, l=0.15, reason="steering switch at 0.4 V"),
+
+        # switch drivers
+        fixed("xln_*", "nfet_01v8", w=0.42, l=0.15, reason="logic"),
+        fixed("xlp_*", "pfet_01v8", w=1.0, l=0.15, reason="logic"),
+    ]

@@ -1,0 +1,181 @@
+yarrow-sense reference manual
+=============================
+
+yarrow-sense is a current-feedback instrumentation amplifier for the low-side battery
+current-sense channel, built on the SKY130 1.8 V devices. It amplifies 0 to 10 mV by 100 around
+a 0.2 V reference, with an input common mode from -0.1 to 0.3 V. Two identical input stages
+take turns in the signal path. While one amplifies, the other is auto-zeroed by an active
+nulling integrator that drives a small transconductor g_AZ, and each stage is inserted with
+alternating polarity, so it is chopped at 25 kHz, half the 50 kHz auto-zeroing frequency.
+Dump phases keep the switching transients of each stage away from the output. The scheme
+follows Pertijs and Kindt, "A 140 dB-CMRR Current-Feedback Instrumentation Amplifier Employing
+Ping-Pong Auto-Zeroing and Chopping", Sections IV-B and V.
+
+Cells
+-----
+
+Every cell is one hand-written SPICE subcircuit in ``ip/``. The sizes come from
+``design/size.py``, which reads the gm/ID tables that ``design/gmid.spice`` makes at tt,
+ss_cold and ff_hot, and ``tests/test_sizes.py`` checks that the netlists carry exactly those
+sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Count
+     - Ports
+     - Contents
+   * - pp_stage
+     - 2
+     - vdd vss inp inn fb ref azp azn sop son cmc intp intn midp midn in zr ci dm op on nl ibn ibp
+     - nMOS input switches and chopper, pfet_01v8 g_in and g_fb pairs with cascoded tails, lvt
+       g_AZ pair with resistor degeneration, folded cascode with gain-boosted nMOS cascodes,
+       nMOS steering switches, switch drivers
+   * - cmfb
+     - 2
+     - vdd vss sop son cmc ibp vvg
+     - differential-difference sensing of the summing-node common mode against vvg
+   * - null_int
+     - 2
+     - vdd vss inp inn outp outn ibn ibp vcmi
+     - fully differential folded-cascode integrator, C_AZ of 15 pF a side on cap_mim_m3_1, own
+       output common-mode feedback against vcmi
+   * - mid_stage
+     - 1
+     - vdd vss inp inn out2 cm2 ibn ibp
+     - lvt pMOS input stage g2, global Miller capacitors C_M2
+   * - out_stage
+     - 1
+     - vdd vss in out ibn ibp
+     - class-AB output stage g3 with local Miller capacitor C_M1
+   * - bias
+     - 1
+     - vdd vss ibn_sa ibp_sa ibn_sb ibp_sb ibn_ia ibp_ia ibn_ib ibp_ib ibp_ca ibp_cb ibn_m ibp_m
+       ibn_o ibp_o vvg vcmi
+     - beta multiplier on res_high_po with start-up, 14 cascoded 5 uA outputs, vvg and vcmi
+   * - gain_div
+     - 1
+     - vss top tap bot
+     - 100 res_high_po units of 5 kOhm, R1 = 99 units, R2 = 1 unit
+
+The top ``ip/yarrow_cfia.spice`` only wires the cells. Its ports are
+``vdd vss inp inn ref out`` followed by the 14 phase lines
+``a_in a_zr a_ci a_dm a_op a_on a_nl b_in b_zr b_ci b_dm b_op b_on b_nl``.
+
+Bias currents are distributed as currents. A port named ``ibn`` receives 5 uA from a pMOS
+cascode mirror of the bias cell into an nMOS diode of the cell, and a port named ``ibp`` has
+5 uA drawn from a pMOS diode of the cell by an nMOS cascode mirror. Each cell makes its own
+cascode and gate voltages from these. ``vvg`` (0.4 V, the common mode of the summing nodes and
+both virtual grounds) and ``vcmi`` (0.5 V, the output common mode of the nulling integrators)
+are 4/18 and 5/18 of the supply and drive gates only.
+
+Polarity
+--------
+
+With ``in`` and ``op`` asserted and ``ci`` low, a positive ``inp - inn`` drives differential
+current out of the stage into ``midp``, and a positive ``fb - ref`` does the opposite. With
+``ci`` and ``on`` asserted the input chopper and the output steering both cross, so the sign at
+``midp``/``midn`` is the same. Raising ``azp - azn`` pushes current out of ``sop``, and current
+into ``null_int.inp`` makes ``outp - outn`` fall, so the nulling loop is negative feedback. The
+output rises when ``midp`` rises above ``midn``.
+
+Phases
+------
+
+``rtl/timing_gen.sv`` counts n = 0 to 63 on the 3.2 MHz clock. A line active for [s, e) falls on
+the rising edge that starts count e and rises on the falling edge half a clock after count s
+starts, so every change breaks before it makes by 156 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Stage a active for n in
+     - Stage b active for n in
+   * - op (ci low) or on (ci high)
+     - [0, 32)
+     - [32, 64)
+   * - in
+     - [62, 64) and [0, 32)
+     - [30, 64)
+   * - zr
+     - [32, 62)
+     - [0, 30)
+   * - dm
+     - [61, 64) and [32, 34)
+     - [29, 32) and [0, 2)
+   * - nl
+     - [34, 61)
+     - [2, 29)
+   * - ci
+     - toggles at n = 48
+     - toggles at n = 16
+
+``rst_n`` asserts asynchronously and is released through a two-flop synchroniser. In reset both
+stages are zeroing (zr and nl high, every other line low). After release the count starts at
+n = 61, stage a follows the table and stage b stays zeroing until n = 0. The output is valid
+40 us after release.
+
+Testbenches
+-----------
+
+Whole-circuit decks include ``benches/harness.spice``. It runs the timing generator through
+d_cosim on Icarus (``benches/cosim/timing_cosim.sv`` keeps the clock inside the digital
+simulation), drives the phase lines through ``sky130_fd_sc_hd__buf_2`` cells on their own
+supply, feeds the inputs through 1 kOhm and loads the output with 20 pF. The operating point is
+taken in reset and reset is released at t = 0. The d_cosim outputs are given a delay of 60 ns,
+longer than the largest time step of 50 ns, because Icarus cannot go back in time when ngspice
+rejects a step that it has already simulated past.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Prints
+   * - step (``benches/step.spice``)
+     - 160 us, 10 mV step at 0 V common mode at 85.08 us
+     - step_v (mean over [120, 160) us less mean over [40, 80) us), settle_us (from the step
+       until the output last leaves 20 mV around its final value)
+   * - offset (``benches/variants.py offset``)
+     - 120 us at common modes -0.1, 0 and 0.3 V, reltol 1e-5, one ngspice process each with the
+       same seed
+     - offset_uv (one a common mode, mean over [40, 120) us referred to the input by 100),
+       cmrr_db (0.4 V over the change of the signed offset between -0.1 and 0.3 V),
+       null_drift_mv
+   * - dc (``benches/variants.py dc``)
+     - 120 us at 1 mV and at 9 mV
+     - gain_error_pct (one a stage, last 3 us of every window in which the stage drives
+       mid_stage), transient_mv (peak deviation from the mean at 1 mV), supply_ua
+   * - stability (``benches/stability.spice``)
+     - AC of each stage in each chop state with the other stage nulling, loops broken by 0 V
+       sources at leaf ports (``benches/loops.spice``), the amplifying stage's integrator held at
+       its zeroing operating point
+     - pm_main_deg (main loop at gain_div.top), pm_loop_deg (Miller loop at mid_stage.cm2, both
+       summing-node CMFB loops at cmfb.cmc, the nulling loop at null_int.outp/outn)
+   * - startup (``benches/startup.spice``)
+     - bias with its loads, supply ramps of 1 us and 1 ms
+     - bias_ratio
+   * - noise (``benches/noise.spice``)
+     - .noise at 10 kHz and 25 kHz of the amplification phase of each stage
+     - white_nv (input-referred .noise total less every flicker generator), chop_nv (total at
+       25 kHz)
+
+d_cosim starts its Verilog simulation once per ngspice process, so a deck can run one analysis
+only. The offset and dc benches therefore run one process per input condition, each with the
+same header and so the same mismatch sample. The noise of the clocked circuit is an estimate
+from .noise, because ngspice has no periodic noise analysis and its devices are silent in a
+transient.
+
+Sign-off
+--------
+
+``signoff/yarrow.toml`` is the project's configuration for the sign-off command ``signoff``. It
+includes the limits ``signoff/yarrow.limits.toml`` unchanged, lists the seven leaf cells, and
+names every bench. Every row is judged on the schematic until the input stage is drawn.
+``signoff/pending`` lists what is not met or not built yet, with the reason.
+
+Further documents: ``doc/design_review.rst`` (review findings and what covers them),
+``doc/headroom.rst`` (stacked nodes at ss_cold and ff_hot), ``doc/cpu.rst`` (run times), and the
+notes of design failures in ``doc/notes/``.

@@ -1,0 +1,161 @@
+"""Known answers for the bench measurements."""
+
+import math
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+
+import measure  # noqa: E402
+
+MICRO = 1e-6
+
+
+def grid(stop, step=0.05 * MICRO):
+    count = int(round(stop / step))
+    return [index * step for index in range(count + 1)]
+
+
+def write(path, time, columns):
+    with open(path, "w") as handle:
+        for index, moment in enumerate(time):
+            handle.write(" ".join(f"{moment:.9e} {column[index]:.9e}" for column in columns) + "\n")
+
+
+def exponential_step(time, start, height, tau, base=0.2):
+    return [base + (height * (1 - math.exp(-(moment - start) / tau)) if moment > start else 0.0) for moment in time]
+
+
+def test_window_mean_of_a_ramp_is_its_midpoint():
+    time = grid(10 * MICRO)
+    ramp = [moment * 1e5 for moment in time]
+    assert measure.window_mean(time, ramp, 2 * MICRO, 6 * MICRO) == pytest.approx(0.4, rel=1e-9)
+
+
+def test_window_mean_refuses_a_window_outside_the_run():
+    time = grid(10 * MICRO)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(time, time, 5 * MICRO, 20 * MICRO)
+
+
+def test_step_of_one_volt_with_tau_three_us(tmp_path):
+    time = grid(160 * MICRO)
+    start = 85.1 * MICRO
+    source = [0.0 if moment < start else 0.01 for moment in time]
+    out = exponential_step(time, start, 1.0, 3 * MICRO)
+    write(tmp_path / "step.txt", time, [out, [0.2] * len(time), source])
+    figures = dict(measure.step_figures(tmp_path))
+    assert figures["step_v"] == pytest.approx(1.0, abs=1e-4)
+    # 1 V into a 20 mV band takes ln(50) time constants
+    assert figures["settle_us"] == pytest.approx(3 * math.log(50), rel=0.01)
+
+
+def test_settling_counts_a_late_glitch():
+    time = grid(100 * MICRO)
+    out = [1.0 + (0.05 if 60 * MICRO <= moment < 61 * MICRO else 0.0) for moment in time]
+    assert measure.settle_time(time, out, 10 * MICRO, 1.0, 0.02) * 1e6 == pytest.approx(51, abs=0.06)
+
+
+def test_offset_sign_and_cmrr(tmp_path):
+    time = grid(120 * MICRO)
+    # input-referred offsets of +10 uV, +12 uV and -6 uV at -0.1, 0 and 0.3 V
+    for index, offset in enumerate([10e-6, 12e-6, -6e-6], start=1):
+        out = [0.2 + 100 * offset] * len(time)
+        write(tmp_path / f"offset{index}.txt", time, [out, [0.2] * len(time)] + [[0.5] * len(time)] * 4)
+    figures = measure.offset_figures(tmp_path, [-0.1, 0.0, 0.3])
+    offsets = [value for name, value in figures if name == "offset_uv"]
+    assert offsets == pytest.approx([10, 12, 6], rel=1e-6)
+    cmrr = dict(figures)["cmrr_db"]
+    assert cmrr == pytest.approx(20 * math.log10(0.4 / 16e-6), rel=1e-6)
+
+
+def test_null_drift_is_the_largest_change(tmp_path):
+    time = grid(120 * MICRO)
+    for index in (1, 2, 3):
+        drift = [0.5 + (0.003 if index == 2 and moment > 60 * MICRO else 0.0) for moment in time]
+        flat = [0.5] * len(time)
+        write(tmp_path / f"offset{index}.txt", time, [[0.2] * len(time), [0.2] * len(time), flat, drift, flat, flat])
+    assert dict(measure.offset_figures(tmp_path, [-0.1, 0.0, 0.3]))["null_drift_mv"] == pytest.approx(3.0, rel=1e-6)
+
+
+def dc_run(time, level_a, level_b, supply=-300e-6, glitch=0.0):
+    phase = [(moment % (40 * MICRO)) < 20 * MICRO for moment in time]
+    a_op = [1.8 if on else 0.0 for on in phase]
+    b_op = [0.0 if on else 1.8 for on in phase]
+    # the output follows the handover 0.2 us after the phase lines
+    late = [((moment - 0.2 * MICRO) % (40 * MICRO)) < 20 * MICRO for moment in time]
+    out = [(level_a if on else level_b) for on in late]
+    if glitch:
+        out = [value + (glitch if 70 * MICRO <= moment < 70.1 * MICRO else 0.0) for value, moment in zip(out, time)]
+    zero = [0.0] * len(time)
+    return [out, [0.2] * len(time), a_op, zero, b_op, zero, [supply] * len(time)]
+
+
+def test_dc_gains_of_each_stage_in_both_orders(tmp_path):
+    time = grid(120 * MICRO)
+    # stage a has gain 99, stage b 102
+    write(tmp_path / "dc1.txt", time, dc_run(time, 0.2 + 0.099, 0.2 + 0.102))
+    write(tmp_path / "dc2.txt", time, dc_run(time, 0.2 + 0.891, 0.2 + 0.918, glitch=0.004))
+    figures = measure.dc_figures(tmp_path, [1e-3, 9e-3])
+    errors = [value for name, value in figures if name == "gain_error_pct"]
+    assert errors == pytest.approx([1.0, 2.0], rel=1e-6)
+    write(tmp_path / "dc1.txt", time, dc_run(time, 0.2 + 0.102, 0.2 + 0.099))
+    write(tmp_path / "dc2.txt", time, dc_run(time, 0.2 + 0.918, 0.2 + 0.891))
+    errors = [value for name, value in measure.dc_figures(tmp_path, [1e-3, 9e-3]) if name == "gain_error_pct"]
+    assert errors == pytest.approx([2.0, 1.0], rel=1e-6)
+
+
+def test_dc_transient_and_supply(tmp_path):
+    time = grid(120 * MICRO)
+    write(tmp_path / "dc1.txt", time, dc_run(time, 0.3, 0.3, glitch=0.004))
+    write(tmp_path / "dc2.txt", time, dc_run(time, 1.1, 1.1))
+    figures = dict(measure.dc_figures(tmp_path, [1e-3, 9e-3]))
+    assert figures["transient_mv"] == pytest.approx(4.0, rel=0.01)
+    assert figures["supply_ua"] == pytest.approx(300.0, rel=1e-6)
+
+
+def test_missing_file_fails(tmp_path):
+    assert measure.main(["step", "--dir", str(tmp_path)]) == 1
+
+
+def test_garbled_file_fails(tmp_path):
+    (tmp_path / "step.txt").write_text("0 0.2 0 0.2 0 0\n1e-6 0.2 1e-6 zero 1e-6 0\n")
+    assert measure.main(["step", "--dir", str(tmp_path)]) == 1
+
+
+def test_short_row_fails(tmp_path):
+    (tmp_path / "step.txt").write_text("0 0.2 0 0.2\n")
+    assert measure.main(["step", "--dir", str(tmp_path)]) == 1
+
+
+def noise_text(total_out, gain, flicker_out, thermal_out):
+    return "\n".join([
+        "frequency = 1.000000e+04",
+        f"inoise_spectrum = {total_out / gain:.9e}",
+        f"onoise.m.xdut.xm1.msky130_fd_pr__pfet_01v8.1overf = {flicker_out:.9e}",
+        f"onoise.m.xdut.xm1.msky130_fd_pr__pfet_01v8.id = {thermal_out:.9e}",
+        f"onoise_r1_1overf = 0.000000e+00",
+        f"onoise_spectrum = {total_out:.9e}",
+    ]) + "\n"
+
+
+def test_white_noise_drops_flicker_only(tmp_path):
+    # 40 nV/rtHz thermal and 30 nV/rtHz flicker at the input, gain 100
+    thermal, flicker = 40e-9 * 100, 30e-9 * 100
+    total = (thermal ** 2 + flicker ** 2) ** 0.5
+    for stage, scale in (("a", 1.0), ("b", 1.5)):
+        (tmp_path / f"noise_{stage}_10k.txt").write_text(noise_text(total * scale, 100, flicker * scale, thermal * scale))
+        (tmp_path / f"noise_{stage}_25k.txt").write_text(noise_text(total * scale, 100, flicker * scale, thermal * scale))
+    figures = measure.noise_figures(tmp_path)
+    white = [value for name, value in figures if name == "white_nv"]
+    chop = [value for name, value in figures if name == "chop_nv"]
+    assert white == pytest.approx([40.0, 60.0], rel=1e-6)
+    assert chop == pytest.approx([50.0, 75.0], rel=1e-6)
+
+
+def test_noise_listing_without_total_fails(tmp_path):
+    (tmp_path / "noise_a_10k.txt").write_text("frequency = 1e4\n")
+    with pytest.raises(measure.MeasureError):
+        measure.noise_figures(tmp_path)
