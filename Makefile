@@ -41,8 +41,11 @@ signoff: tables cosim
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-blocks: tables
-	cd benches/blocks && for deck in *.spice; do ngspice -b $$deck; done
+# cell testbenches run from a scratch folder, since some write files where they run
+blocks: tables cosim
+	mkdir -p build/blocks
+	cp benches/blocks/.spiceinit build/blocks/
+	cd build/blocks && for deck in ../../benches/blocks/*.spice; do ngspice -b $$deck > $$(basename $$deck .spice).log 2>&1 || exit 1; done
 
 clean:
 	rm -rf build

@@ -23,10 +23,10 @@ foreach index 1 2
   alter @v{$stage}_nl[dc] = high
   alter @v{$other}_zr[dc] = high
   alter @v{$other}_nl[dc] = high
-  alter @rlink_p{$stage}[resistance] = 1m
-  alter @rlink_n{$stage}[resistance] = 1m
-  alter @rhold_p{$stage}[resistance] = 1e12
-  alter @rhold_n{$stage}[resistance] = 1e12
+  foreach side pa na pb nb
+    alter @rlink_{$side}[resistance] = 1m
+    alter @rhold_{$side}[resistance] = 1e12
+  end
   op
   let held_p = v(azp{$stage})
   let held_n = v(azn{$stage})

@@ -24,10 +24,10 @@ foreach index 1 2
     alter @v{$stage}_nl[dc] = high
     alter @v{$other}_zr[dc] = high
     alter @v{$other}_nl[dc] = high
-    alter @rlink_p{$stage}[resistance] = 1m
-    alter @rlink_n{$stage}[resistance] = 1m
-    alter @rhold_p{$stage}[resistance] = 1e12
-    alter @rhold_n{$stage}[resistance] = 1e12
+    foreach side pa na pb nb
+      alter @rlink_{$side}[resistance] = 1m
+      alter @rhold_{$side}[resistance] = 1e12
+    end
     op
     let held_p = v(azp{$stage})
     let held_n = v(azn{$stage})
@@ -56,13 +56,11 @@ foreach index 1 2
     * loops: 1 main, 2 miller, 3 and 4 summing-node cmfb, 5 nulling of the other stage
     foreach loop 1 2 3 4 5
       alter @vin[acmag] = 0
-      let expected = 0
       if $loop = 1
         alter @vinj_main[acmag] = 1
       end
       if $loop = 2
         alter @vinj_miller[acmag] = 1
-        let expected = 90
       end
       if $loop = 3
         alter @vinj_cmc{$stage}[acmag] = 1
@@ -80,8 +78,10 @@ foreach index 1 2
       if $loop = 1
         let gain = -v(out) / v(divtop)
       end
+      let expected = 0
       if $loop = 2
         let gain = -v(out) / v(cm2)
+        let expected = 90
       end
       if $loop = 3
         let gain = -v(cmcdrv{$stage}) / v(cmc{$stage})

@@ -81,6 +81,30 @@ Serious findings
      - Tails cascoded or long enough for 0.3% agreement over -0.1 to 0.3 V
      - ``benches/blocks/pp_stage.spice`` prints tail_match_pct; the gain_error row
 
+Changes to the plan
+-------------------
+
+The first transistor-level cut departs from the reviewed plan in these points, which went to a
+second review:
+
+1. Bias is distributed as currents. Every cell receives 5 uA into an nMOS diode (``ibn``) or
+   has 5 uA drawn from a pMOS diode (``ibp``) and makes its own cascode and gate voltages. The
+   references vvg and vcmi come from a resistor divider of the supply, 4/18 and 5/18 of VDD, so
+   the summing nodes and virtual grounds sit at 0.36 V at 1.62 V and 0.44 V at 1.98 V, and the
+   nulling integrators' output common mode at 0.45 to 0.55 V.
+2. The input pairs are pfet_01v8 with L = 0.25 um and W = 444 um (111 um2 a device), chosen
+   from the gm/ID tables because lvt devices leave no fold node at ff_hot and longer standard
+   devices leave no room for a cascoded tail at ss_cold. g_in and g_fb are near 90 uS.
+3. The nMOS fold cascodes are gain-boosted, each booster compensated by 0.5 pF, because a plain
+   cascode under a 0.4 V output gives only about 8 MOhm.
+4. Each nulling integrator has C_AZ from each output to the input of its own side, and 1.7 pF
+   from its input pair's tail node to vss, which keeps its common-mode loop stable while nl is
+   open and the inputs float.
+5. C_M2b runs from the non-inverting input of mid_stage to vss.
+6. In the whole-circuit benches the d_cosim outputs follow their clock edge by 60 ns and the
+   time step is at most 50 ns. The offset and dc benches run one ngspice process per input
+   condition, each with the same seed, because d_cosim runs once per process.
+
 Minor findings
 --------------
 

@@ -19,7 +19,37 @@ synthesisable SystemVerilog that runs in every whole-circuit testbench through d
 
 ## Results
 
-RESULTS_TABLE
+Every binding transistor row of the specification is met on the schematic at the three
+corners (tt: 1.8 V, 27 C; ss_cold: ss, 1.62 V, -40 C, resistors and capacitors high; ff_hot:
+ff, 1.98 V, 85 C, low), with 12 mismatch samples a corner for offset and CMRR. The figures
+are the worst of each row from `signoff run signoff/yarrow.toml` (its `report.json`), all from
+schematic simulations: no block is drawn yet. The rows of the real-number model, the timing
+generator's sign-off bench and its OpenROAD flow are not built yet and stand in
+`signoff/pending`.
+
+| Row | Limit | Worst figure | At | Source |
+|---|---|---|---|---|
+| function_tt (step_v) | 0.98 to 1.02 V | 0.988 V | tt | schematic |
+| function (step_v) | 0.98 to 1.02 V | 0.985 V | ff_hot | schematic |
+| settling | at most 20 us | 12.8 us | tt | schematic |
+| offset | at most 20 uV | 12.9 uV | ss_cold, sample 8 | schematic |
+| offset_stretch | at most 5 uV (stretch) | 12.9 uV, missed in 27 of 108 readings | ss_cold, sample 8 | schematic |
+| cmrr | at least 100 dB | 116.5 dB | ff_hot, sample 12 | schematic |
+| gain_error | at most 2% | 1.50% | ff_hot | schematic |
+| switching_transient | at most 10 mV | 0.51 mV | ss_cold | schematic |
+| supply_current | at most 500 uA | 332 uA | tt | schematic |
+| phase_margin | at least 50 deg | 87.4 deg | ff_hot, 1.62 V, 85 C | schematic |
+| loop_phase_margin | at least 50 deg | 63.2 deg | ff_hot, 1.62 V, -40 C | schematic |
+| startup | 0.9 to 1.1 | 0.99993 | ff_hot, 1.98 V, -40 C | schematic |
+| noise (white_nv) | at most 60 nV/rtHz | 52.5 nV/rtHz | ss_cold, 1.62 V, 85 C | schematic, estimated from .noise |
+| model_gain_match | at most 0.3% | not built | | pending |
+| model_noise_stretch | at most 1.3 (stretch) | not built | | |
+| logic_bench, logic_reset | 0 | not a sign-off bench yet | | pending |
+| flow_slack, flow_violations | at least 0 ns, 0 | not built | | pending |
+
+The timing generator's own Icarus test (`tests/rtl/run.sh`) passes 22,716 checks with no
+failure. The step response at tt is `doc/plots/step.png`, drawn by `doc/plots/plot_step.py`
+from the step bench's waveform (`make` regenerates it).
 
 ## Commands
 
