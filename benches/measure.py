@@ -152,14 +152,18 @@ def stage_gain_level(time, wave, stage):
     return sum(window_mean(time, output, begin, end) for begin, end in windows) / len(windows)
 
 
-def dc_figures(folder, inputs):
+def dc_figures(folder, inputs, pairs=1):
+    """Gain error of each stage for every pair of runs (dc1 and dc2 first, at the nominal
+    common mode), then the transient and the supply current of the nominal run at the lower input."""
     names = ["out", "ref", "a_op", "a_on", "b_op", "b_on", "supply"]
-    low_time, low = load(folder / "dc1.txt", names)
-    high_time, high = load(folder / "dc2.txt", names)
     figures = []
-    for stage in ("a", "b"):
-        gain = (stage_gain_level(high_time, high, stage) - stage_gain_level(low_time, low, stage)) / (inputs[1] - inputs[0])
-        figures.append(("gain_error_pct", abs(gain / GAIN - 1) * 100))
+    for pair in range(pairs):
+        low_time, low = load(folder / f"dc{2 * pair + 1}.txt", names)
+        high_time, high = load(folder / f"dc{2 * pair + 2}.txt", names)
+        for stage in ("a", "b"):
+            gain = (stage_gain_level(high_time, high, stage) - stage_gain_level(low_time, low, stage)) / (inputs[1] - inputs[0])
+            figures.append(("gain_error_pct", abs(gain / GAIN - 1) * 100))
+    low_time, low = load(folder / "dc1.txt", names)
     centre = window_mean(low_time, low["out"], 40e-6, 120e-6)
     figures.append(("transient_mv", peak_deviation(low_time, low["out"], 40e-6, 120e-6, centre) * 1e3))
     figures.append(("supply_ua", abs(window_mean(low_time, low["supply"], 40e-6, 120e-6)) * 1e6))
@@ -219,7 +223,7 @@ def main(argv=None):
         elif args.bench == "offset":
             figures = offset_figures(folder, [-0.1, 0.0, 0.3])
         elif args.bench == "dc":
-            figures = dc_figures(folder, [1e-3, 9e-3])
+            figures = dc_figures(folder, [1e-3, 9e-3], pairs=3)
         else:
             figures = noise_figures(folder)
     except (MeasureError, OSError, ValueError) as error:

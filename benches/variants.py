@@ -18,7 +18,7 @@ import measure  # noqa: E402
 
 CONDITIONS = {
     "offset": [{"vcm": -0.1}, {"vcm": 0.0}, {"vcm": 0.3}],
-    "dc": [{"vcm": 0.0, "vdiff": 1e-3}, {"vcm": 0.0, "vdiff": 9e-3}],
+    "dc": [{"vcm": vcm, "vdiff": vdiff} for vcm in (0.0, -0.1, 0.3) for vdiff in (1e-3, 9e-3)],
 }
 
 

@@ -22,9 +22,9 @@ schematic simulations with ``signoff sim signoff/yarrow.toml BENCH --corner tt``
      - 62 to 70 s each, 200 s a sample
      - 36 (108 transients)
    * - dc
-     - two 120 us transients, about 4,800 time points each
+     - six 120 us transients (1 and 9 mV at three common modes), about 4,800 time points each
      - 22 s each
-     - 3 (6 transients)
+     - 3 (18 transients)
    * - stability
      - 8 operating points and 20 AC sweeps
      - 42 s

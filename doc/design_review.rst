@@ -105,6 +105,53 @@ second review:
    time step is at most 50 ns. The offset and dc benches run one ngspice process per input
    condition, each with the same seed, because d_cosim runs once per process.
 
+Findings on the changed plan
+----------------------------
+
+The second review worked its cases on schematic cell runs, with vvg and vcmi at the divider
+values. It ran no whole-circuit transient, and it did not check the mid_stage input common mode
+while the output slews or the boosters with the real mid_stage as load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The tail cascodes match the pair currents, but g_in and g_fb work at different V_SD
+       (0.15 V against 0.45 V at ff, 85 C and -0.1 V common mode), so g_in/g_fb - 1 is -2.35%
+       there and the gain error exceeds 2%
+     - serious
+     - *open*: hold g_in/g_fb within 0.3% from -0.1 to 0.3 V (drain cascodes on the pairs or a
+       fold reference that follows the input common mode)
+     - The dc bench now reads the gain at -0.1, 0 and 0.3 V and shows 2.42% at ff_hot;
+       gain_error stands in ``signoff/pending``
+   * - S2
+     - With vcmi = 5/18 VDD the integrator's output window at ff, 1.62 V and 85 C is 0.275 to
+       0.571 V, so the nulling range is +/-6.1 mV against the 6.75 mV (4.5 sigma) of the plan,
+       and the documented +/-7.7 mV used gate voltages the integrator cannot reach
+     - minor
+     - *open*: widen the range (g_AZ/g_in near 1/40, or vcmi held near 0.5 V at 1.62 V)
+     - *open*: the crossing runs and the convergence run at that corner (``signoff/pending``)
+   * - S3
+     - The pp_stage headroom was read with vvg at 0.4 V, but the divider gives 0.36 V at 1.62 V;
+       at ff, 85 C the fold-cascode margin falls to 7 mV and the stage output resistance to
+       74 MOhm (budget 50 MOhm)
+     - minor
+     - *open*: rerun the headroom decks with the divider's vvg and vcmi, and keep vvg at 0.4 V
+       or more at 1.62 V
+     - *open*: the crossing runs (``signoff/pending``)
+   * - S4
+     - At tt the whole sign-off already costs 128 to 142 of the 150 CPU minutes of the plan,
+       before the model, the logic and flow benches and the extracted stage
+     - minor
+     - *open*: cut the offset bench's cost before extraction lands
+     - ``doc/cpu.rst``
+
 Minor findings
 --------------
 

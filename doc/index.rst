@@ -145,9 +145,10 @@ rejects a step that it has already simulated past.
        cmrr_db (0.4 V over the change of the signed offset between -0.1 and 0.3 V),
        null_drift_mv
    * - dc (``benches/variants.py dc``)
-     - 120 us at 1 mV and at 9 mV
-     - gain_error_pct (one a stage, last 3 us of every window in which the stage drives
-       mid_stage), transient_mv (peak deviation from the mean at 1 mV), supply_ua
+     - 120 us at 1 mV and at 9 mV, at common modes 0, -0.1 and 0.3 V
+     - gain_error_pct (one a stage and common mode, last 3 us of every window in which the
+       stage drives mid_stage), transient_mv (peak deviation from the mean at 1 mV and 0 V),
+       supply_ua
    * - stability (``benches/stability.spice``)
      - AC of each stage in each chop state with the other stage nulling, loops broken by 0 V
        sources at leaf ports (``benches/loops.spice``), the amplifying stage's integrator held at

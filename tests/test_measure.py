@@ -107,6 +107,25 @@ def test_dc_gains_of_each_stage_in_both_orders(tmp_path):
     assert errors == pytest.approx([2.0, 1.0], rel=1e-6)
 
 
+def test_dc_gain_error_at_every_common_mode(tmp_path):
+    time = grid(120 * MICRO)
+    # gains 100 and 100 at the first pair, 97.5 and 101 at the second, 100.5 and 99 at the third
+    levels = [(1.0, 1.0), (0.975, 1.01), (1.005, 0.99)]
+    for pair, (gain_a, gain_b) in enumerate(levels):
+        write(tmp_path / f"dc{2 * pair + 1}.txt", time, dc_run(time, 0.2 + 0.1 * gain_a, 0.2 + 0.1 * gain_b))
+        write(tmp_path / f"dc{2 * pair + 2}.txt", time, dc_run(time, 0.2 + 0.9 * gain_a, 0.2 + 0.9 * gain_b))
+    errors = [value for name, value in measure.dc_figures(tmp_path, [1e-3, 9e-3], pairs=3) if name == "gain_error_pct"]
+    assert errors == pytest.approx([0.0, 0.0, 2.5, 1.0, 0.5, 1.0], abs=1e-6)
+
+
+def test_dc_missing_common_mode_run_fails(tmp_path):
+    time = grid(120 * MICRO)
+    write(tmp_path / "dc1.txt", time, dc_run(time, 0.3, 0.3))
+    write(tmp_path / "dc2.txt", time, dc_run(time, 1.1, 1.1))
+    with pytest.raises(measure.MeasureError):
+        measure.dc_figures(tmp_path, [1e-3, 9e-3], pairs=3)
+
+
 def test_dc_transient_and_supply(tmp_path):
     time = grid(120 * MICRO)
     write(tmp_path / "dc1.txt", time, dc_run(time, 0.3, 0.3, glitch=0.004))

@@ -19,13 +19,13 @@ synthesisable SystemVerilog that runs in every whole-circuit testbench through d
 
 ## Results
 
-Every binding transistor row of the specification is met on the schematic at the three
-corners (tt: 1.8 V, 27 C; ss_cold: ss, 1.62 V, -40 C, resistors and capacitors high; ff_hot:
+Every binding transistor row of the specification but the gain error is met on the
+schematic at the three corners (tt: 1.8 V, 27 C; ss_cold: ss, 1.62 V, -40 C, resistors and capacitors high; ff_hot:
 ff, 1.98 V, 85 C, low), with 12 mismatch samples a corner for offset and CMRR. The figures
 are the worst of each row from `signoff run signoff/yarrow.toml` (its `report.json`), all from
 schematic simulations: no block is drawn yet. The rows of the real-number model, the timing
-generator's sign-off bench and its OpenROAD flow are not built yet and stand in
-`signoff/pending`.
+generator's sign-off bench and its OpenROAD flow are not built yet. These and the gain error
+stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst figure | At | Source |
 |---|---|---|---|---|
@@ -35,7 +35,7 @@ generator's sign-off bench and its OpenROAD flow are not built yet and stand in
 | offset | at most 20 uV | 12.9 uV | ss_cold, sample 8 | schematic |
 | offset_stretch | at most 5 uV (stretch) | 12.9 uV, missed in 27 of 108 readings | ss_cold, sample 8 | schematic |
 | cmrr | at least 100 dB | 116.5 dB | ff_hot, sample 12 | schematic |
-| gain_error | at most 2% | 1.50% | ff_hot | schematic |
+| gain_error | at most 2% | 2.42%, missed (1.77% at tt) | ff_hot, -0.1 V common mode | schematic, pending |
 | switching_transient | at most 10 mV | 0.51 mV | ss_cold | schematic |
 | supply_current | at most 500 uA | 332 uA | tt | schematic |
 | phase_margin | at least 50 deg | 87.4 deg | ff_hot, 1.62 V, 85 C | schematic |
