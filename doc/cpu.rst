@@ -43,4 +43,8 @@ offset transients take 62 to 70 s, which misses that by up to 17%. At reltol 1e-
 about three times the time points of the same run at the default tolerance (the dc bench), at
 about 5 ms a point. How that time divides between the devices was not measured.
 
-WHOLE_RUN
+Summed over a whole sign-off with these typical-corner times, the runs come to about 139 CPU
+minutes, close to the plan's 150; the runs at ss_cold and ff_hot were not timed one by one.
+``.ci/run`` in a fresh clone with an empty HOME took 28.5 minutes of wall time on 8 cores, of
+which ``signoff run signoff/yarrow.toml -j 8`` spent 28.1 minutes on the specification rows.
+The plan's CI target is 25 minutes on 8 cores, so that run misses it by about 14%.
