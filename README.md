@@ -22,8 +22,9 @@ synthesisable SystemVerilog that runs in every whole-circuit testbench through d
 Every binding transistor row of the specification but the gain error is met on the
 schematic at the three corners (tt: 1.8 V, 27 C; ss_cold: ss, 1.62 V, -40 C, resistors and capacitors high; ff_hot:
 ff, 1.98 V, 85 C, low), with 12 mismatch samples a corner for offset and CMRR. The figures
-are the worst of each row from `signoff run signoff/yarrow.toml` (its `report.json`), all from
-schematic simulations: no block is drawn yet. The rows of the real-number model, the timing
+are the worst of each row from the `signoff run signoff/yarrow.toml` that `.ci/run` made in a
+fresh clone (its `build/signoff/yarrow/report.json`), all from schematic simulations: no block
+is drawn yet. The rows of the real-number model, the timing
 generator's sign-off bench and its OpenROAD flow are not built yet. These and the gain error
 stand in `signoff/pending` with their reasons.
 
