@@ -3,12 +3,15 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/yarrow.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all tables cosim rtl-test unit-test test signoff blocks plots clean
+.PHONY: all deps tables cosim rtl-test unit-test test signoff blocks crossings plots clean
 
-all: tables cosim
+all: deps tables cosim
 	signoff sim $(CONFIG) step --corner tt
 	signoff sim $(CONFIG) dc --corner tt
 	$(PYTHON) doc/plots/plot_step.py build/signoff/yarrow.sim.step/spec/step/tt/step.txt doc/plots/step.png
+
+deps:
+	@$(PYTHON) -c "import matplotlib, pytest" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib pytest
 
 tables: build/gmid/.done
 
@@ -41,11 +44,21 @@ signoff: tables cosim
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-# cell testbenches run from a scratch folder, since some write files where they run
-blocks: tables cosim
+# the booster bench needs a copy of the stage with its cascode gates cut from the booster outputs
+build/blocks/pp_stage_open.spice: ip/pp_stage.spice
 	mkdir -p build/blocks
-	cp benches/blocks/.spiceinit build/blocks/
-	cd build/blocks && for deck in ../../benches/blocks/*.spice; do ngspice -b $$deck > $$(basename $$deck .spice).log 2>&1 || exit 1; done
+	sed -e 's/^\.subckt pp_stage /.subckt pp_stage_open /' -e 's/^\.ends pp_stage$$/.ends pp_stage_open/' \
+	  -e 's/^xncas_p sop vgp /xncas_p sop vgxp /' -e 's/^xncas_n son vgn /xncas_n son vgxn /' $< > $@
+	grep -q vgxp $@ && grep -q vgxn $@
+
+BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.spice)))
+
+blocks: cosim build/blocks/pp_stage_open.spice
+	for bench in $(BLOCK_BENCHES); do signoff sim benches/blocks/blocks.toml $$bench --corner tt || exit 1; done
+
+# every cell testbench at the three corners and the crossings, judged on the cells' own rows
+crossings: cosim build/blocks/pp_stage_open.spice
+	signoff run benches/blocks/blocks.toml -j $(JOBS) | tee build/crossings.log
 
 clean:
 	rm -rf build

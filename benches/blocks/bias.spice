@@ -1,10 +1,7 @@
 * bias block with diode loads on its outputs
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../ip/bias.spice
 
-.param vdd=1.8
-.temp 27
 
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}

@@ -1,12 +1,10 @@
-cmfb at tt: common-mode sensing with sop and son forced, the stage top sources as its load
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+cmfb: common-mode sensing with sop and son forced, the stage top sources as its load
 .include ../../ip/pp_stage.spice
 .include ../../ip/cmfb.spice
-.temp 27
 
 * supplies, one per cell
-vdds vdds 0 1.8
-vddc vddc 0 1.8
+vdds vdds 0 {vdd}
+vddc vddc 0 {vdd}
 
 * ideal 5 uA bias lines and references
 iibn vdds ibn 5u

@@ -1,9 +1,4 @@
-* timing generator through d_cosim into kit buffers
-
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-
-.param vdd=1.8
+timing generator through d_cosim into kit buffers
 
 vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}
@@ -22,7 +17,7 @@ arst [rst_pin] [rst_d] reset_bridge
 * compiling build/cosim/timing_cosim.vvp.
 acosim [rst_d] [~d_b_nl d_b_on d_b_op d_b_dm d_b_ci ~d_b_zr d_b_in
 + ~d_a_nl d_a_on d_a_op d_a_dm d_a_ci ~d_a_zr d_a_in] tgen
-.model tgen d_cosim simulation="ivlng" sim_args=["../../build/cosim/timing_cosim.vvp"]
+.model tgen d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/timing_cosim.vvp"]
 
 aphase [d_a_in d_a_zr d_a_ci d_a_dm d_a_op d_a_on d_a_nl
 + d_b_in d_b_zr d_b_ci d_b_dm d_b_op d_b_on d_b_nl]

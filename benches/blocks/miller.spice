@@ -1,14 +1,11 @@
 mid_stage and out_stage block testbench
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../ip/mid_stage.spice
 .include ../../ip/out_stage.spice
-.temp 27
-.param vsup=1.8
 
-vdd_mid vdd_mid 0 {vsup}
-vdd_out vdd_out 0 {vsup}
+vdd_mid vdd_mid 0 {vdd}
+vdd_out vdd_out 0 {vdd}
 vss vss 0 0
-vbias vbias 0 {vsup}
+vbias vbias 0 {vdd}
 iibn_mid vbias ibn_mid 5u
 iibp_mid ibp_mid vss 5u
 iibn_out vbias ibn_out 5u

@@ -1,12 +1,9 @@
 null_int block testbench
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../ip/null_int.spice
-.temp 27
-.param vsup=1.8
 
-vdd vdd 0 {vsup}
+vdd vdd 0 {vdd}
 vss vss 0 0
-vbias vbias 0 {vsup}
+vbias vbias 0 {vdd}
 iibn vbias ibn 5u
 iibp ibp vss 5u
 vvcmi vcmi 0 0.5

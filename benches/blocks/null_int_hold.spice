@@ -1,12 +1,10 @@
 null_int hold testbench: nl switches, floating inputs, common-mode loop in both states
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../ip/null_int.spice
-.temp 27
-.param vsup=1.8
+.csparam supply={vdd}
 
-vdd vdd 0 {vsup}
+vdd vdd 0 {vdd}
 vss vss 0 0
-vbias vbias 0 {vsup}
+vbias vbias 0 {vdd}
 iibn vbias ibn 5u
 iibp ibp vss 5u
 vvcmi vcmi 0 0.5
@@ -34,7 +32,7 @@ cgaz_p outp 0 5f
 cgaz_n outn 0 5f
 
 * nl switches, high for 10 us, open for 10 us
-vnl nl 0 pulse(1.8 0 10u 1n 1n 10u 20u)
+vnl nl 0 pulse({vdd} 0 10u 1n 1n 10u 20u)
 xsw_p sp nl inp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsw_n sn nl inn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -81,7 +79,7 @@ echo "points_per_us = $&points_per_us"
 * cmfb loop by Blackman, T = Z_open / Z_closed - 1, with nl closed and open
 alter icm_p acmag = 1
 alter icm_n acmag = 1
-foreach level 1.8 0
+foreach level $&supply 0
   set state = connected
   if $level < 1
     set state = floating

@@ -1,13 +1,12 @@
-pp_stage with its cmfb at tt: transconductances, output resistance, noise and cmfb loop
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+pp_stage with its cmfb: transconductances, output resistance, noise and cmfb loop
 .include ../../ip/pp_stage.spice
 .include ../../ip/cmfb.spice
-.temp 27
-.param vsup=1.8 cm=0 ra=1k rtap=5k cmid=3p cnull=15p rfb=100meg gain=5e5
+.csparam supply={vdd}
+.param cm=0 ra=1k rtap=5k cmid=3p cnull=15p rfb=100meg gain=5e5
 
 * supplies, one per cell for the supply figures
-vdds vdds 0 {vsup}
-vddc vddc 0 {vsup}
+vdds vdds 0 {vdd}
+vddc vddc 0 {vdd}
 
 * ideal 5 uA bias lines
 iibn vdds ibn 5u
@@ -28,11 +27,11 @@ vfb sf ref dc 0 ac 0
 rfb sf fb {rtap} noisy=0
 
 * phase lines: amplification, straight, output to the mid stand-in
-vin in 0 {vsup}
+vin in 0 {vdd}
 vzr zr 0 0
 vci ci 0 0
 vdm dm 0 0
-vop op 0 {vsup}
+vop op 0 {vdd}
 von on 0 0
 vnl nl 0 0
 
@@ -69,7 +68,6 @@ rin in_ ion {rfb} noisy=0
 
 .control
 set noaskquit
-set vsup = 1.8
 op
 let supply_ua = -i(vdds)*1e6
 let cmfb_supply_ua = -i(vddc)*1e6
@@ -168,13 +166,13 @@ foreach mode 1 2 3 4
   alter vnl dc = 0
   alter vdm dc = 0
   if $mode = 1
-    alter vop dc = $vsup
+    alter vop dc = $&supply
   end
   if $mode = 2
-    alter vnl dc = $vsup
+    alter vnl dc = $&supply
   end
   if $mode = 3
-    alter vdm dc = $vsup
+    alter vdm dc = $&supply
   end
   alter @vbrk[acmag] = 1
   alter @ibrk[acmag] = 0
@@ -198,7 +196,7 @@ foreach mode 1 2 3 4
   end
   alter @ibrk[acmag] = 0
 end
-alter vop dc = $vsup
+alter vop dc = $&supply
 alter vdm dc = 0
 alter vnl dc = 0
 echo cmfb_pm_deg = $pm_min

@@ -1,13 +1,11 @@
-pp_stage with its cmfb at tt: one zeroing cycle and both chop states with 1 ns phase edges
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+pp_stage with its cmfb: one zeroing cycle and both chop states with 1 ns phase edges
 .include ../../ip/pp_stage.spice
 .include ../../ip/cmfb.spice
-.temp 27
-.param vsup=1.8 cm=0 ra=1k rtap=5k cmid=3p cnull=15p rfb=100meg gain=5e5
+.param cm=0 ra=1k rtap=5k cmid=3p cnull=15p rfb=100meg gain=5e5
 
 * supplies, one per cell for the supply figures
-vdds vdds 0 {vsup}
-vddc vddc 0 {vsup}
+vdds vdds 0 {vdd}
+vddc vddc 0 {vdd}
 
 * ideal 5 uA bias lines
 iibn vdds ibn 5u
@@ -28,13 +26,13 @@ vfb sf ref dc 0 ac 0
 rfb sf fb {rtap} noisy=0
 
 * phase lines: amplification, straight, output to the mid stand-in
-vin in 0 pwl(0n 1.8 10000.0n 1.8 10001.0n 0 19531.25n 0 19532.25n 1.8)
-vzr zr 0 pwl(0n 0 10156.25n 0 10157.25n 1.8 19375.0n 1.8 19376.0n 0)
-vci ci 0 pwl(0n 0 15000.0n 0 15001.0n 1.8)
-vdm dm 0 pwl(0n 0 10156.25n 0 10157.25n 1.8 10625.0n 1.8 10626.0n 0 19218.75n 0 19219.75n 1.8 20000.0n 1.8 20001.0n 0)
-vop op 0 pwl(0n 1.8 10000.0n 1.8 10001.0n 0)
-von on 0 pwl(0n 0 20156.25n 0 20157.25n 1.8 30000.0n 1.8 30001.0n 0)
-vnl nl 0 pwl(0n 0 10781.25n 0 10782.25n 1.8 19062.5n 1.8 19063.5n 0)
+vin in 0 pwl(0n {vdd} 10000.0n {vdd} 10001.0n 0 19531.25n 0 19532.25n {vdd})
+vzr zr 0 pwl(0n 0 10156.25n 0 10157.25n {vdd} 19375.0n {vdd} 19376.0n 0)
+vci ci 0 pwl(0n 0 15000.0n 0 15001.0n {vdd})
+vdm dm 0 pwl(0n 0 10156.25n 0 10157.25n {vdd} 10625.0n {vdd} 10626.0n 0 19218.75n 0 19219.75n {vdd} 20000.0n {vdd} 20001.0n 0)
+vop op 0 pwl(0n {vdd} 10000.0n {vdd} 10001.0n 0)
+von on 0 pwl(0n 0 20156.25n 0 20157.25n {vdd} 30000.0n {vdd} 30001.0n 0)
+vnl nl 0 pwl(0n 0 10781.25n 0 10782.25n {vdd} 19062.5n {vdd} 19063.5n 0)
 
 xs vdds 0 inp inn fb ref azp azn sop son cmcs intp intn midp midn in zr ci dm op on nl ibn ibp pp_stage
 xc vddc 0 sop son cmcc ibpc vvg cmfb
