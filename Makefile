@@ -3,17 +3,23 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/yarrow.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps tables cosim rtl-test unit-test test signoff blocks crossings plots clean
+.PHONY: all deps tables cosim layout rtl-test unit-test test signoff blocks crossings plots clean
 
-all: deps tables cosim
+all: deps tables cosim layout
 	signoff sim $(CONFIG) step --corner tt
 	signoff sim $(CONFIG) dc --corner tt
 	$(PYTHON) doc/plots/plot_step.py build/signoff/yarrow.sim.step/spec/step/tt/step.txt doc/plots/step.png
+	$${PYTHON_EXE:-python3} doc/plots/plot_layout.py build/layout/pp_stage.gds doc/plots/pp_stage_layout.png
 
 deps:
-	@$(PYTHON) -c "import matplotlib, pytest" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib pytest
+	@$(PYTHON) -c "import matplotlib, pytest, gdstk" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib pytest gdstk
 
 tables: build/gmid/.done
+
+layout: build/layout/pp_stage.gds
+
+build/layout/pp_stage.gds: layout/pp_stage.py ip/pp_stage.spice
+	$(PYTHON) layout/pp_stage.py
 
 build/gmid/.done: design/gmid.py design/gmid.spice
 	$(PYTHON) design/gmid.py --jobs $(JOBS)
@@ -31,9 +37,9 @@ rtl-test:
 unit-test: tables
 	$(PYTHON) -m pytest -q tests
 
-test: tables cosim rtl-test unit-test signoff
+test: deps tables cosim layout rtl-test unit-test signoff
 
-signoff: tables cosim
+signoff: tables cosim layout
 	@mkdir -p build; status=0; \
 	for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -62,3 +68,22 @@ crossings: cosim build/blocks/pp_stage_open.spice
 
 clean:
 	rm -rf build
+
+# recorded runs outside CI, results in doc/runs.rst
+RUNS := benches/runs/runs.toml
+
+.PHONY: runs readback-run convergence-run powerup-run
+
+runs: readback-run convergence-run powerup-run
+
+readback-run: cosim
+	@mkdir -p build/runs
+	signoff sim $(RUNS) readback --corner tt -j 1 --out build/runs/readback > build/runs/readback.log 2>&1; status=$$?; cat build/runs/readback.log; exit $$status
+
+convergence-run: cosim
+	@mkdir -p build/runs
+	signoff sim $(RUNS) converge --corner tt -j 1 --out build/runs/converge > build/runs/converge.log 2>&1; status=$$?; cat build/runs/converge.log; exit $$status
+
+powerup-run: cosim
+	@mkdir -p build/runs
+	signoff sim $(RUNS) powerup --corner ss_cold -j 1 --out build/runs/powerup > build/runs/powerup.log 2>&1; status=$$?; cat build/runs/powerup.log; exit $$status

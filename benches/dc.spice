@@ -1,5 +1,8 @@
 yarrow-sense gain, switching transient and supply current at one DC input
 
+* The trapezoidal rule rings from point to point on ref after each switch kick and shows
+* microamperes of ref current that are not there, so this deck integrates with gear.
+.options method=gear
 .include $ROOT/benches/harness.spice
 .include $ROOT/ip/yarrow_cfia.spice
 * phase lines leave 60 ns after their clock edge; with the largest time step shorter than
@@ -10,9 +13,9 @@ vhalf_p src_p cm {vdiff/2}
 vhalf_n cm src_n {vdiff/2}
 
 .control
-save v(out) v(ref) v(a_op) v(a_on) v(b_op) v(b_on) i(vsup)
+save v(out) v(ref) v(a_op) v(a_on) v(b_op) v(b_on) i(vsup) i(vreference) v(a_in) v(a_zr) v(b_in) v(b_zr)
 tran 50n 120u 0 50n
-wrdata wave.txt v(out) v(ref) v(a_op) v(a_on) v(b_op) v(b_on) i(vsup)
+wrdata wave.txt v(out) v(ref) v(a_op) v(a_on) v(b_op) v(b_on) i(vsup) i(vreference) v(a_in) v(a_zr) v(b_in) v(b_zr)
 rusage time
 .endc
 .end

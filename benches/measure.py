@@ -2,6 +2,7 @@
 """Figures of the whole-circuit benches, read from the waveforms a deck wrote with wrdata."""
 
 import argparse
+import itertools
 import math
 import os
 import pathlib
@@ -9,6 +10,7 @@ import sys
 
 GAIN = 100.0
 STEP_BAND = 0.02
+CMRR_CEILING = 200.0
 
 
 class MeasureError(Exception):
@@ -120,6 +122,17 @@ def signed_offset(time, wave, differential):
     return window_mean(time, output, 40e-6, 120e-6) / GAIN - differential
 
 
+def lowest_cmrr(common_modes, offsets):
+    """Lowest CMRR in dB over every pair of common modes, from signed offsets of one sample."""
+    lowest = CMRR_CEILING
+    for first, second in itertools.combinations(range(len(common_modes)), 2):
+        change = abs(offsets[first] - offsets[second])
+        spacing = abs(common_modes[first] - common_modes[second])
+        if change > 0:
+            lowest = min(lowest, 20 * math.log10(spacing / change))
+    return lowest
+
+
 def offset_figures(folder, common_modes):
     offsets = []
     drift = 0.0
@@ -132,10 +145,7 @@ def offset_figures(folder, common_modes):
         for name in names[2:]:
             inside = [value for moment, value in zip(time, wave[name]) if 40e-6 <= moment < 120e-6]
             drift = max(drift, max(inside) - min(inside))
-    change = abs(offsets[common_modes.index(max(common_modes))] - offsets[common_modes.index(min(common_modes))])
-    span = max(common_modes) - min(common_modes)
-    cmrr = 200.0 if change == 0 else 20 * math.log10(span / change)
-    figures.append(("cmrr_db", min(cmrr, 200.0)))
+    figures.append(("cmrr_db", lowest_cmrr(common_modes, offsets)))
     figures.append(("null_drift_mv", drift * 1e3))
     return figures
 
@@ -152,21 +162,51 @@ def stage_gain_level(time, wave, stage):
     return sum(window_mean(time, output, begin, end) for begin, end in windows) / len(windows)
 
 
+def edges(time, line, start, stop):
+    """Times inside [start, stop) where a phase line crosses half its swing."""
+    windows = high_windows(time, line, 0.5 * max(line), time[0], time[-1])
+    moments = [moment for window in windows for moment in window if moment != time[0] and moment != time[-1]]
+    return [moment for moment in moments if start <= moment < stop]
+
+
+def ref_kick_figures(time, wave, lines, start=40e-6, stop=120e-6, lead=10e-9, span=100e-9):
+    """Peak ref pin current and the largest charge it carries from just before one phase-line
+    edge to the end of the span after it, both about its mean."""
+    mean = window_mean(time, wave["ref_current"], start, stop)
+    deviation = [value - mean for value in wave["ref_current"]]
+    peak = peak_deviation(time, wave["ref_current"], start, stop, mean)
+    moments = sorted({moment for name in lines for moment in edges(time, wave[name], start + lead, stop - span)})
+    if not moments:
+        raise MeasureError("no phase-line edge inside the window")
+    charge = max(abs(window_mean(time, deviation, moment - lead, moment + span)) * (lead + span) for moment in moments)
+    return peak, charge
+
+
+DC_NAMES = ["out", "ref", "a_op", "a_on", "b_op", "b_on", "supply", "ref_current", "a_in", "a_zr", "b_in", "b_zr"]
+KICK_LINES = ["a_op", "a_on", "b_op", "b_on", "a_in", "a_zr", "b_in", "b_zr"]
+
+
 def dc_figures(folder, inputs, pairs=1):
     """Gain error of each stage for every pair of runs (dc1 and dc2 first, at the nominal
-    common mode), then the transient and the supply current of the nominal run at the lower input."""
-    names = ["out", "ref", "a_op", "a_on", "b_op", "b_on", "supply"]
+    common mode), then the transient, the supply current and the ref pin's kicks of the
+    nominal run at the lower input."""
     figures = []
     for pair in range(pairs):
-        low_time, low = load(folder / f"dc{2 * pair + 1}.txt", names)
-        high_time, high = load(folder / f"dc{2 * pair + 2}.txt", names)
+        low_time, low = load(folder / f"dc{2 * pair + 1}.txt", DC_NAMES)
+        high_time, high = load(folder / f"dc{2 * pair + 2}.txt", DC_NAMES)
         for stage in ("a", "b"):
             gain = (stage_gain_level(high_time, high, stage) - stage_gain_level(low_time, low, stage)) / (inputs[1] - inputs[0])
             figures.append(("gain_error_pct", abs(gain / GAIN - 1) * 100))
-    low_time, low = load(folder / "dc1.txt", names)
-    centre = window_mean(low_time, low["out"], 40e-6, 120e-6)
-    figures.append(("transient_mv", peak_deviation(low_time, low["out"], 40e-6, 120e-6, centre) * 1e3))
+    low_time, low = load(folder / "dc1.txt", DC_NAMES)
+
+    # out - ref is what a converter across the output sees
+    output = [out - ref for out, ref in zip(low["out"], low["ref"])]
+    centre = window_mean(low_time, output, 40e-6, 120e-6)
+    figures.append(("transient_mv", peak_deviation(low_time, output, 40e-6, 120e-6, centre) * 1e3))
     figures.append(("supply_ua", abs(window_mean(low_time, low["supply"], 40e-6, 120e-6)) * 1e6))
+    peak, charge = ref_kick_figures(low_time, low, KICK_LINES)
+    figures.append(("ref_peak_ua", peak * 1e6))
+    figures.append(("ref_charge_fc", charge * 1e15))
     return figures
 
 

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 
 CONDITIONS = {
-    "offset": [{"vcm": -0.1}, {"vcm": 0.0}, {"vcm": 0.3}],
+    "offset": [{"vcm": vcm, "vdiff": 0.0} for vcm in (-0.1, 0.0, 0.3)],
     "dc": [{"vcm": vcm, "vdiff": vdiff} for vcm in (0.0, -0.1, 0.3) for vdiff in (1e-3, 9e-3)],
 }
 
@@ -29,34 +29,40 @@ def environment(name):
     return value
 
 
-def deck_text(bench, condition, header, netlist):
-    lines = (ROOT / "benches" / f"{bench}.spice").read_text().replace("$ROOT", str(ROOT)).splitlines()
+def deck_text(deck, condition, header, netlist):
+    lines = pathlib.Path(deck).read_text().replace("$ROOT", str(ROOT)).splitlines()
     parameters = " ".join(f"{name}={value:g}" for name, value in condition.items())
     body = [lines[0], f".include {header}", f".include {netlist}", f".param {parameters}"] + lines[1:]
     return "\n".join(body) + "\n"
+
+
+def simulate(text, work):
+    """Run one deck in its own folder and return the path of the waveforms it wrote."""
+    work.mkdir(parents=True, exist_ok=True)
+    (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (work / "run.sp").write_text(text)
+    with open(work / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+    log_text = (work / "run.log").read_text(errors="replace")
+    if result.returncode != 0 or "\nError" in log_text or "simulation interrupted" in log_text.lower():
+        raise RuntimeError(f"{work / 'run.log'}: ngspice failed (exit {result.returncode})")
+    wave = work / "wave.txt"
+    if not wave.exists():
+        raise RuntimeError(f"{wave}: not written")
+    for line in log_text.splitlines():
+        if "Total analysis time" in line:
+            print(f"{work.name}: {line.strip()}", file=sys.stderr)
+    return wave
 
 
 def run(bench):
     folder = pathlib.Path(environment("SIGNOFF_DIR"))
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
+    deck = ROOT / "benches" / f"{bench}.spice"
     for index, condition in enumerate(CONDITIONS[bench], start=1):
-        work = folder / f"{bench}{index}"
-        work.mkdir(parents=True, exist_ok=True)
-        (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-        (work / "run.sp").write_text(deck_text(bench, condition, header, netlist))
-        with open(work / "run.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
-        text = (work / "run.log").read_text(errors="replace")
-        if result.returncode != 0 or "\nError" in text or "simulation interrupted" in text.lower():
-            raise RuntimeError(f"{work / 'run.log'}: ngspice failed (exit {result.returncode})")
-        wave = work / "wave.txt"
-        if not wave.exists():
-            raise RuntimeError(f"{wave}: not written")
+        wave = simulate(deck_text(deck, condition, header, netlist), folder / f"{bench}{index}")
         (folder / f"{bench}{index}.txt").write_bytes(wave.read_bytes())
-        for line in text.splitlines():
-            if "Total analysis time" in line:
-                print(f"{bench}{index}: {line.strip()}", file=sys.stderr)
     return measure.main([bench, "--dir", str(folder)])
 
 

@@ -178,5 +178,6 @@ names every bench. Every row is judged on the schematic until the input stage is
 ``signoff/pending`` lists what is not met or not built yet, with the reason.
 
 Further documents: ``doc/design_review.rst`` (review findings and what covers them),
-``doc/headroom.rst`` (stacked nodes at ss_cold and ff_hot), ``doc/cpu.rst`` (run times), and the
-notes of design failures in ``doc/notes/``.
+``doc/headroom.rst`` (stacked nodes at ss_cold and ff_hot), ``doc/cpu.rst`` (run times),
+``doc/runs.rst`` (recorded runs outside the sign-off), and the notes of design failures in
+``doc/notes/``.

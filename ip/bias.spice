@@ -77,12 +77,13 @@ xnoc_cb ibp_cb nc no_cb vss sky130_fd_pr__nfet_01v8 w=1.74 l=1 nf=1 ad=0.5046 as
 xnoc_m ibp_m nc no_m vss sky130_fd_pr__nfet_01v8 w=1.74 l=1 nf=1 ad=0.5046 as=0.5046 pd=4.06 ps=4.06
 xnoc_o ibp_o nc no_o vss sky130_fd_pr__nfet_01v8 w=1.74 l=1 nf=1 ad=0.5046 as=0.5046 pd=4.06 ps=4.06
 
-* 18 equal units of 100 kOhm
+* 18 units of 100 kOhm, the fifth split so vvg sits at 4.5/18 of vdd and stays above 0.4 V at 1.62 V
 xr_ref_1 vss rr1 vss sky130_fd_pr__res_high_po w=0.35 l=109
 xr_ref_2 rr1 rr2 vss sky130_fd_pr__res_high_po w=0.35 l=109
 xr_ref_3 rr2 rr3 vss sky130_fd_pr__res_high_po w=0.35 l=109
-xr_ref_4 rr3 vvg vss sky130_fd_pr__res_high_po w=0.35 l=109
-xr_ref_5 vvg vcmi vss sky130_fd_pr__res_high_po w=0.35 l=109
+xr_ref_4 rr3 rr4 vss sky130_fd_pr__res_high_po w=0.35 l=109
+xr_half_lo rr4 vvg vss sky130_fd_pr__res_high_po w=0.35 l=54.5
+xr_half_hi vvg vcmi vss sky130_fd_pr__res_high_po w=0.35 l=54.5
 xr_ref_6 vcmi rr6 vss sky130_fd_pr__res_high_po w=0.35 l=109
 xr_ref_7 rr6 rr7 vss sky130_fd_pr__res_high_po w=0.35 l=109
 xr_ref_8 rr7 rr8 vss sky130_fd_pr__res_high_po w=0.35 l=109

@@ -4,42 +4,43 @@ xlp_cib cib ci vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 xln_cib cib ci vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlp_inb inb in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xln_inb inb in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlp_sa1 sa1 inb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlp_sa2 sa ci sa1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xln_sa1 sa inb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xln_sa2 sa ci vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlp_sb1 sb1 inb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlp_sb2 sb cib sb1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xln_sb1 sb inb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xln_sb2 sb cib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlp_sc1 sc1 sa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlp_sc2 scb zr sc1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xln_sc1 scb sa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xln_sc2 scb zr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlp_sc sc scb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xln_sc sc scb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlp_sd1 sd1 sb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlp_sd2 sdb zr sd1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xln_sd1 sdb sb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xln_sd2 sdb zr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlp_sd sd sdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xln_sd sd sdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* input switch gates, 4 um long so each edge takes nanoseconds and the switch charge reaches ref slowly
+xlp_sa1 sa1 inb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlp_sa2 sa ci sa1 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xln_sa1 sa inb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xln_sa2 sa ci vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlp_sb1 sb1 inb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlp_sb2 sb cib sb1 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xln_sb1 sb inb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xln_sb2 sb cib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlp_sc sc scb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xln_sc sc scb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlp_sd sd sdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xln_sd sd sdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* input switches and chopper, small nMOS for low injection
-xsi_inp_p inp sa gpi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsi_fb_p fb sa gpf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsi_inp_n inp sb gni vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsi_fb_n fb sb gnf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsi_inn_n inn sc gni vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsi_ref_n ref sc gnf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsi_inn_p inn sd gpi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsi_ref_p ref sd gpf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* input switches and chopper, minimum nMOS for low injection
+xsi_inp_p inp sa gpi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsi_fb_p fb sa gpf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsi_inp_n inp sb gni vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsi_fb_n fb sb gnf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsi_inn_n inn sc gni vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsi_ref_n ref sc gnf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsi_inn_p inn sd gpi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsi_ref_p ref sd gpf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* g_in and g_fb, over 100 um2 each, short so vsg fits a 0.31 V input at ss_cold
-xgin_p fn gpi ti ti sky130_fd_pr__pfet_01v8 w=444.14 l=0.25 nf=1 ad=128.8006 as=128.8006 pd=888.86 ps=888.86
-xgin_n fp gni ti ti sky130_fd_pr__pfet_01v8 w=444.14 l=0.25 nf=1 ad=128.8006 as=128.8006 pd=888.86 ps=888.86
-xgfb_p fp gpf tf tf sky130_fd_pr__pfet_01v8 w=444.14 l=0.25 nf=1 ad=128.8006 as=128.8006 pd=888.86 ps=888.86
-xgfb_n fn gnf tf tf sky130_fd_pr__pfet_01v8 w=444.14 l=0.25 nf=1 ad=128.8006 as=128.8006 pd=888.86 ps=888.86
+* g_in and g_fb, 151 um2 each, 0.5 um long so gm holds within 0.3% from 0.15 to 0.6 V of V_SD
+xgin_p fn gpi ti ti sky130_fd_pr__pfet_01v8 w=301.76 l=0.5 nf=1 ad=87.5104 as=87.5104 pd=604.1 ps=604.1
+xgin_n fp gni ti ti sky130_fd_pr__pfet_01v8 w=301.76 l=0.5 nf=1 ad=87.5104 as=87.5104 pd=604.1 ps=604.1
+xgfb_p fp gpf tf tf sky130_fd_pr__pfet_01v8 w=301.76 l=0.5 nf=1 ad=87.5104 as=87.5104 pd=604.1 ps=604.1
+xgfb_n fn gnf tf tf sky130_fd_pr__pfet_01v8 w=301.76 l=0.5 nf=1 ad=87.5104 as=87.5104 pd=604.1 ps=604.1
 
 * pair tails, 16 source units
 xtail_in tim ibp vdd vdd sky130_fd_pr__pfet_01v8 w=78.88 l=4 nf=16 ad=22.8752 as=22.8752 pd=158.34 ps=158.34
@@ -54,22 +55,20 @@ xaz_n fp azn san san sky130_fd_pr__pfet_01v8_lvt w=4.3 l=1 nf=1 ad=1.247 as=1.24
 * g_az tails, one source unit
 xtaz_p sap ibp vdd vdd sky130_fd_pr__pfet_01v8 w=4.93 l=4 nf=1 ad=1.4297 as=1.4297 pd=10.44 ps=10.44
 xtaz_n san ibp vdd vdd sky130_fd_pr__pfet_01v8 w=4.93 l=4 nf=1 ad=1.4297 as=1.4297 pd=10.44 ps=10.44
-* degeneration, g_in/50 and linear over the nulling range
+* degeneration, g_in/40 at tt and linear over the nulling range
 xr_az_1 sap raz1 vss sky130_fd_pr__res_high_po w=0.35 l=110
 xr_az_2 raz1 raz2 vss sky130_fd_pr__res_high_po w=0.35 l=110
 xr_az_3 raz2 raz3 vss sky130_fd_pr__res_high_po w=0.35 l=110
 xr_az_4 raz3 raz4 vss sky130_fd_pr__res_high_po w=0.35 l=110
 xr_az_5 raz4 raz5 vss sky130_fd_pr__res_high_po w=0.35 l=110
-xr_az_6 raz5 raz6 vss sky130_fd_pr__res_high_po w=0.35 l=110
-xr_az_7 raz6 raz7 vss sky130_fd_pr__res_high_po w=0.35 l=110
-xr_az_8 raz7 san vss sky130_fd_pr__res_high_po w=0.35 l=110
+xr_az_6 raz5 san vss sky130_fd_pr__res_high_po w=0.35 l=110
 
 * fold sinks, long and wide so flicker stays under the thermal floor
 xsink_p fp ibn vss vss sky130_fd_pr__nfet_01v8 w=36.52 l=8 nf=1 ad=10.5908 as=10.5908 pd=73.62 ps=73.62
 xsink_n fn ibn vss vss sky130_fd_pr__nfet_01v8 w=36.52 l=8 nf=1 ad=10.5908 as=10.5908 pd=73.62 ps=73.62
-* fold cascodes, lvt so the gate stays below the booster sources at ff_hot
-xncas_p sop vgp fp vss sky130_fd_pr__nfet_01v8_lvt w=7.55 l=2 nf=1 ad=2.1895 as=2.1895 pd=15.68 ps=15.68
-xncas_n son vgn fn vss sky130_fd_pr__nfet_01v8_lvt w=7.55 l=2 nf=1 ad=2.1895 as=2.1895 pd=15.68 ps=15.68
+* fold cascodes, lvt so the gate stays below the booster sources, wide so they stay saturated at ff, 85 C
+xncas_p sop vgp fp vss sky130_fd_pr__nfet_01v8_lvt w=12.44 l=2 nf=1 ad=3.6076 as=3.6076 pd=25.46 ps=25.46
+xncas_n son vgn fn vss sky130_fd_pr__nfet_01v8_lvt w=12.44 l=2 nf=1 ad=3.6076 as=3.6076 pd=25.46 ps=25.46
 
 * cascode boosters hold each fold node at vfr, because a plain cascode under 0.4 V gives only 8 MOhm
 * booster tails, two source units
@@ -127,19 +126,10 @@ xbcp_s vcp ibn vss vss sky130_fd_pr__nfet_01v8 w=4.98 l=8 nf=1 ad=1.4442 as=1.44
 
 * fold reference current, three source units
 xbcn_s vfr ibp vdd vdd sky130_fd_pr__pfet_01v8 w=14.79 l=4 nf=3 ad=4.2891 as=4.2891 pd=30.16 ps=30.16
-* fold reference near 0.24 V
-xr_cn_1 vfr rcn1 vss sky130_fd_pr__res_high_po w=0.35 l=32
-xr_cn_2 rcn1 rcn2 vss sky130_fd_pr__res_high_po w=0.35 l=32
-xr_cn_3 rcn2 rcn3 vss sky130_fd_pr__res_high_po w=0.35 l=32
-xr_cn_4 rcn3 vss vss sky130_fd_pr__res_high_po w=0.35 l=32
+* fold reference near 0.22 V, rising with the bias current to 0.27 V at ff, 85 C
+xr_cn_1 vfr rcn1 vss sky130_fd_pr__res_high_po w=0.35 l=28
+xr_cn_2 rcn1 rcn2 vss sky130_fd_pr__res_high_po w=0.35 l=28
+xr_cn_3 rcn2 rcn3 vss sky130_fd_pr__res_high_po w=0.35 l=28
+xr_cn_4 rcn3 vss vss sky130_fd_pr__res_high_po w=0.35 l=28
 
-* wire load estimate
-cw_sop sop vss 20f
-cw_son son vss 20f
-cw_fp fp vss 30f
-cw_fn fn vss 30f
-cw_gpi gpi vss 10f
-cw_gni gni vss 10f
-cw_gpf gpf vss 10f
-cw_gnf gnf vss 10f
 .ends pp_stage

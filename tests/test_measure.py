@@ -58,17 +58,56 @@ def test_settling_counts_a_late_glitch():
     assert measure.settle_time(time, out, 10 * MICRO, 1.0, 0.02) * 1e6 == pytest.approx(51, abs=0.06)
 
 
-def test_offset_sign_and_cmrr(tmp_path):
+def write_offsets(folder, offsets):
     time = grid(120 * MICRO)
-    # input-referred offsets of +10 uV, +12 uV and -6 uV at -0.1, 0 and 0.3 V
-    for index, offset in enumerate([10e-6, 12e-6, -6e-6], start=1):
+    for index, offset in enumerate(offsets, start=1):
         out = [0.2 + 100 * offset] * len(time)
-        write(tmp_path / f"offset{index}.txt", time, [out, [0.2] * len(time)] + [[0.5] * len(time)] * 4)
+        write(folder / f"offset{index}.txt", time, [out, [0.2] * len(time)] + [[0.5] * len(time)] * 4)
+
+
+def cmrr_of(folder, offsets):
+    write_offsets(folder, offsets)
+    return dict(measure.offset_figures(folder, [-0.1, 0.0, 0.3]))["cmrr_db"]
+
+
+def test_offset_sign_and_cmrr(tmp_path):
+    # +10, +12 and -6 uV at -0.1, 0 and 0.3 V: the widest move is between 0 and 0.3 V
+    write_offsets(tmp_path, [10e-6, 12e-6, -6e-6])
     figures = measure.offset_figures(tmp_path, [-0.1, 0.0, 0.3])
     offsets = [value for name, value in figures if name == "offset_uv"]
     assert offsets == pytest.approx([10, 12, 6], rel=1e-6)
-    cmrr = dict(figures)["cmrr_db"]
-    assert cmrr == pytest.approx(20 * math.log10(0.4 / 16e-6), rel=1e-6)
+    assert dict(figures)["cmrr_db"] == pytest.approx(20 * math.log10(0.3 / 18e-6), rel=1e-6)
+
+
+def test_cmrr_sees_the_middle_when_the_ends_agree(tmp_path):
+    # 8, 2 and 8 uV: the end points cancel, the move from -0.1 to 0 V does not
+    assert cmrr_of(tmp_path, [8e-6, 2e-6, 8e-6]) == pytest.approx(20 * math.log10(0.1 / 6e-6), rel=1e-6)
+
+
+def test_cmrr_takes_the_worst_pair_in_either_order(tmp_path):
+    # signed offsets: -3 to +1 uV is a move of 4 uV, not 2 uV
+    assert cmrr_of(tmp_path, [-3e-6, 1e-6, 2e-6]) == pytest.approx(20 * math.log10(0.1 / 4e-6), rel=1e-6)
+    assert cmrr_of(tmp_path, [2e-6, 1e-6, -3e-6]) == pytest.approx(20 * math.log10(0.3 / 4e-6), rel=1e-6)
+
+
+def test_cmrr_of_equal_offsets_is_the_ceiling(tmp_path):
+    assert cmrr_of(tmp_path, [4e-6, 4e-6, 4e-6]) == measure.CMRR_CEILING
+
+
+def test_offset_missing_common_mode_fails(tmp_path):
+    write_offsets(tmp_path, [1e-6, 2e-6, 3e-6])
+    (tmp_path / "offset2.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.offset_figures(tmp_path, [-0.1, 0.0, 0.3])
+    assert measure.main(["offset", "--dir", str(tmp_path)]) == 1
+
+
+def test_offset_garbled_common_mode_fails(tmp_path):
+    write_offsets(tmp_path, [1e-6, 2e-6, 3e-6])
+    lines = (tmp_path / "offset3.txt").read_text().splitlines()
+    lines[500] = lines[500].replace("e-", "x-", 1)
+    (tmp_path / "offset3.txt").write_text("\n".join(lines) + "\n")
+    assert measure.main(["offset", "--dir", str(tmp_path)]) == 1
 
 
 def test_null_drift_is_the_largest_change(tmp_path):
@@ -80,17 +119,30 @@ def test_null_drift_is_the_largest_change(tmp_path):
     assert dict(measure.offset_figures(tmp_path, [-0.1, 0.0, 0.3]))["null_drift_mv"] == pytest.approx(3.0, rel=1e-6)
 
 
-def dc_run(time, level_a, level_b, supply=-300e-6, glitch=0.0):
+def dc_run(time, level_a, level_b, supply=-300e-6, glitch=0.0, ref_glitch=0.0, kick=0.0):
     phase = [(moment % (40 * MICRO)) < 20 * MICRO for moment in time]
     a_op = [1.8 if on else 0.0 for on in phase]
     b_op = [0.0 if on else 1.8 for on in phase]
     # the output follows the handover 0.2 us after the phase lines
     late = [((moment - 0.2 * MICRO) % (40 * MICRO)) < 20 * MICRO for moment in time]
     out = [(level_a if on else level_b) for on in late]
+    ref = [0.2] * len(time)
     if glitch:
         out = [value + (glitch if 70 * MICRO <= moment < 70.1 * MICRO else 0.0) for value, moment in zip(out, time)]
+    if ref_glitch:
+        ref = [value + (ref_glitch if 70 * MICRO <= moment < 70.1 * MICRO else 0.0) for value, moment in zip(ref, time)]
+    # a_in rises 0.5 us before each handover to stage a, and the ref pin takes a triangle
+    # of kick charge, 0.1 us wide, right after it
+    a_in = [1.8 if ((moment + 0.5 * MICRO) % (40 * MICRO)) < 20.5 * MICRO else 0.0 for moment in time]
+    current = [0.1e-6] * len(time)
+    if kick:
+        height = 2 * kick / (0.1 * MICRO)
+        for index, moment in enumerate(time):
+            since = (moment + 0.5 * MICRO) % (40 * MICRO)
+            if 0 < since < 0.1 * MICRO:
+                current[index] += height * (1 - abs(since - 0.05 * MICRO) / (0.05 * MICRO))
     zero = [0.0] * len(time)
-    return [out, [0.2] * len(time), a_op, zero, b_op, zero, [supply] * len(time)]
+    return [out, ref, a_op, zero, b_op, zero, [supply] * len(time), current, a_in, zero, zero, zero]
 
 
 def test_dc_gains_of_each_stage_in_both_orders(tmp_path):
@@ -133,6 +185,33 @@ def test_dc_transient_and_supply(tmp_path):
     figures = dict(measure.dc_figures(tmp_path, [1e-3, 9e-3]))
     assert figures["transient_mv"] == pytest.approx(4.0, rel=0.01)
     assert figures["supply_ua"] == pytest.approx(300.0, rel=1e-6)
+
+
+def test_dc_transient_is_read_against_ref(tmp_path):
+    time = grid(120 * MICRO)
+    # a kick on ref alone counts; the same kick on out and ref together does not
+    write(tmp_path / "dc1.txt", time, dc_run(time, 0.3, 0.3, ref_glitch=0.003))
+    write(tmp_path / "dc2.txt", time, dc_run(time, 1.1, 1.1))
+    assert dict(measure.dc_figures(tmp_path, [1e-3, 9e-3]))["transient_mv"] == pytest.approx(3.0, rel=0.01)
+    write(tmp_path / "dc1.txt", time, dc_run(time, 0.3, 0.3, glitch=0.003, ref_glitch=0.003))
+    assert dict(measure.dc_figures(tmp_path, [1e-3, 9e-3]))["transient_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_dc_ref_pin_kick(tmp_path):
+    time = grid(120 * MICRO, step=0.005 * MICRO)
+    # 2 fC in a triangle 0.1 us wide peaks at 40 nA
+    write(tmp_path / "dc1.txt", time, dc_run(time, 0.3, 0.3, kick=2e-15))
+    write(tmp_path / "dc2.txt", time, dc_run(time, 1.1, 1.1))
+    figures = dict(measure.dc_figures(tmp_path, [1e-3, 9e-3]))
+    assert figures["ref_charge_fc"] == pytest.approx(2.0, rel=0.02)
+    assert figures["ref_peak_ua"] == pytest.approx(0.04, rel=0.02)
+
+
+def test_ref_kick_without_phase_edges_fails():
+    time = grid(120 * MICRO)
+    wave = {"ref_current": [0.1e-6] * len(time), "a_in": [1.8] * len(time)}
+    with pytest.raises(measure.MeasureError):
+        measure.ref_kick_figures(time, wave, ["a_in"])
 
 
 def test_missing_file_fails(tmp_path):

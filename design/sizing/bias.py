@@ -50,7 +50,8 @@ def rows(tables):
         scaled("xnoc_*", cascode_n, 1, "sink cascode"),
 
         # references
-        fixed("xr_ref_*", "res_high_po", w=0.35, l=109.0, reason="18 equal units of 100 kOhm"),
+        fixed("xr_ref_*", "res_high_po", w=0.35, l=109.0, reason="17 of the 18 units of 100 kOhm"),
+        fixed("xr_half_*", "res_high_po", w=0.35, l=54.5, reason="fifth unit split in two, vvg at 4.5/18 of vdd"),
         fixed("xc_vvg_*", "cap_mim_m3_1", w=20.0, l=20.0, reason="reference decoupling"),
         fixed("xc_vcmi_*", "cap_mim_m3_1", w=20.0, l=20.0, reason="reference decoupling"),
     ]

@@ -19,16 +19,16 @@ def units(name, unit, current, reason):
 
 
 def rows(tables):
-    pair = mos("xgin_*", "pfet_01v8", l=0.25, gm_id=17.8, i_d=PAIR_CURRENT, tables=tables,
-               reason="g_in, 100 um2 for 1.5 mV sigma, short so vsg fits 0.31 V cm at ss_cold")
+    pair = mos("xgin_*", "pfet_01v8", l=0.5, gm_id=17.8, i_d=PAIR_CURRENT, tables=tables,
+               reason="g_in, 151 um2, 0.5 um so gm holds within 0.3% over the V_SD that the common mode sets")
     unit = mos("unit", "pfet_01v8", l=4.0, gm_id=13, i_d=UNIT_CURRENT, tables=tables,
                reason="pMOS source unit, 5 um wide so every mirror ratio holds")
     cascode = mos("xtcas_*", "pfet_01v8", l=1.0, gm_id=15, i_d=2 * PAIR_CURRENT, tables=tables,
                   reason="tail cascode, 0.3% tail match over common mode")
     sink = mos("xsink_*", "nfet_01v8", l=8.0, gm_id=12, i_d=SINK_CURRENT, tables=tables,
                reason="fold sink, long and wide so flicker stays under the thermal floor")
-    fold_cascode = mos("xncas_*", "nfet_01v8_lvt", l=2.0, gm_id=18, i_d=TOP_CURRENT, tables=tables,
-                       reason="fold cascode, lvt so its gate stays under the booster pair at ff_hot")
+    fold_cascode = mos("xncas_*", "nfet_01v8_lvt", l=2.0, gm_id=20, i_d=TOP_CURRENT, tables=tables,
+                       reason="fold cascode, lvt so its gate stays under the booster pair, wide so it keeps saturation at ff, 85 C")
     booster = mos("xbin_*", "pfet_01v8", l=0.5, gm_id=17.6, i_d=UNIT_CURRENT, tables=tables,
                   reason="cascode booster pair, short pfet so its sources stay above the cascode gate")
     return [
@@ -38,7 +38,7 @@ def rows(tables):
         mos("xaz_*", "pfet_01v8_lvt", l=1.0, gm_id=15, i_d=AZ_CURRENT, tables=tables,
             reason="g_az, lvt for gate range 0.3 to 0.72 V"),
         fixed("xr_az_*", "res_high_po", w=0.35, l=110.0,
-              reason="g_az degeneration, g_in/50 and linear over the nulling range"),
+              reason="g_az degeneration in six units, g_in/40 at tt and linear over the nulling range"),
 
         # pMOS sources, all from one unit
         units("xtcm_*", unit, CMC_CURRENT, "top source, part steered by cmc, twice the cmc diode"),
@@ -61,7 +61,7 @@ def rows(tables):
         # cascode gate voltages
         scaled("xbcp_d", cascode, SHIFT_CURRENT / (2 * PAIR_CURRENT), "pMOS cascode gate diode"),
         fixed("xr_cp_*", "res_high_po", w=0.35, l=36.0, reason="0.25 V across the pMOS sources"),
-        fixed("xr_cn_*", "res_high_po", w=0.35, l=32.0, reason="fold reference near 0.24 V"),
+        fixed("xr_cn_*", "res_high_po", w=0.35, l=28.0, reason="fold reference near 0.22 V, 0.27 V at ff, 85 C"),
 
         # cascode boosters
         units("xbt_*", unit, 2 * UNIT_CURRENT, "booster tail"),
@@ -76,10 +76,16 @@ def rows(tables):
         fixed("xcc_*", "cap_mim_m3_1", w=22.0, l=22.0, reason="output common-mode compensation, 1 pF"),
 
         # switches
-        fixed("xsi_*", "nfet_01v8", w=1.0, l=0.15, reason="input switch, small for low charge injection"),
+        fixed("xsi_*", "nfet_01v8", w=0.42, l=0.15, reason="input switch, minimum for low charge injection"),
         fixed("xso_*", "nfet_01v8", w=2.0, l=0.15, reason="steering switch at 0.4 V"),
 
         # switch drivers
-        fixed("xln_*", "nfet_01v8", w=0.42, l=0.15, reason="logic"),
-        fixed("xlp_*", "pfet_01v8", w=1.0, l=0.15, reason="logic"),
+        fixed("xln_*b", "nfet_01v8", w=0.42, l=0.15, reason="logic"),
+        fixed("xlp_*b", "pfet_01v8", w=1.0, l=0.15, reason="logic"),
+        fixed("xln_s[cd]?", "nfet_01v8", w=0.42, l=0.15, reason="logic"),
+        fixed("xlp_s[cd]?", "pfet_01v8", w=1.0, l=0.15, reason="logic"),
+        fixed("xln_s[ab]?", "nfet_01v8", w=0.42, l=4.0, reason="input switch gate, slow edges spread the kick on the ports"),
+        fixed("xlp_s[ab]?", "pfet_01v8", w=1.0, l=4.0, reason="input switch gate, slow edges spread the kick on the ports"),
+        fixed("xln_s[cd]", "nfet_01v8", w=0.42, l=4.0, reason="input switch gate, slow edges spread the kick on the ports"),
+        fixed("xlp_s[cd]", "pfet_01v8", w=1.0, l=4.0, reason="input switch gate, slow edges spread the kick on the ports"),
     ]

@@ -151,9 +151,9 @@ Windows
      - 4.05 uA
      - 5.66 uA
    * - vvg
-     - 0.4 V within 50 mV
-     - 0.36 V
-     - 0.36 V
+     - 0.4 to 0.5 V
+     - 0.405 V
+     - 0.405 V
    * - vcmi
      - 0.5 V within 50 mV
      - 0.45 V
@@ -161,6 +161,9 @@ Windows
 
 The output current follows the beta multiplier, which holds gm rather than current constant,
 so it rises with temperature (4.05 uA at -40 C, 5.82 uA at 85 C and 1.98 V). vvg and vcmi are
-4/18 and 5/18 of vdd, taken from 18 equal res_high_po units. They carry no process or
-temperature error and move only with the supply, which gives 0.36 to 0.44 V and 0.45 to
-0.55 V over 1.62 to 1.98 V.
+4.5/18 and 5/18 of vdd, taken from 18 res_high_po units of 100 kOhm, the fifth of them split
+in two halves with vvg between them. They carry no process or temperature error and move only
+with the supply, which gives 0.405 to 0.495 V and 0.45 to 0.55 V over 1.62 to 1.98 V. vvg was
+4/18 of vdd (0.36 V at 1.62 V), which left the fold cascodes of the stage out of saturation at
+ff, 85 C (``doc/notes/fold-cascode-room.rst``). The vvg and vcmi figures come from the headroom
+run (``doc/headroom.rst``), and the rest of this page from ``benches/blocks/bias.spice``.
