@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/yarrow.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps tables cosim layout rtl-test unit-test test signoff blocks crossings plots clean
+.PHONY: all deps tables cosim layout rtl-test unit-test test signoff blocks crossings cpu plots clean
 
 all: deps tables cosim layout
 	signoff sim $(CONFIG) step --corner tt
@@ -64,7 +64,13 @@ blocks: cosim build/blocks/pp_stage_open.spice
 
 # every cell testbench at the three corners and the crossings, judged on the cells' own rows
 crossings: cosim build/blocks/pp_stage_open.spice
-	signoff run benches/blocks/blocks.toml -j $(JOBS) | tee build/crossings.log
+	@mkdir -p build
+	signoff run benches/blocks/blocks.toml -j $(JOBS) > build/crossings.log; status=$$?; cat build/crossings.log; exit $$status
+
+# CPU time of each bench alone and eight side by side, from the decks of a finished sign-off run
+cpu:
+	@mkdir -p build
+	$(PYTHON) benches/cpu.py > build/cpu.log; status=$$?; cat build/cpu.log; exit $$status
 
 clean:
 	rm -rf build

@@ -66,9 +66,9 @@ The top ``ip/yarrow_cfia.spice`` only wires the cells. Its ports are
 Bias currents are distributed as currents. A port named ``ibn`` receives 5 uA from a pMOS
 cascode mirror of the bias cell into an nMOS diode of the cell, and a port named ``ibp`` has
 5 uA drawn from a pMOS diode of the cell by an nMOS cascode mirror. Each cell makes its own
-cascode and gate voltages from these. ``vvg`` (0.4 V, the common mode of the summing nodes and
-both virtual grounds) and ``vcmi`` (0.5 V, the output common mode of the nulling integrators)
-are 4/18 and 5/18 of the supply and drive gates only.
+cascode and gate voltages from these. ``vvg`` (0.45 V at 1.8 V, the common mode of the summing
+nodes and both virtual grounds) and ``vcmi`` (0.5 V, the output common mode of the nulling
+integrators) are 4.5/18 and 5/18 of the supply and drive gates only.
 
 Polarity
 --------
@@ -124,9 +124,10 @@ Whole-circuit decks include ``benches/harness.spice``. It runs the timing genera
 d_cosim on Icarus (``benches/cosim/timing_cosim.sv`` keeps the clock inside the digital
 simulation), drives the phase lines through ``sky130_fd_sc_hd__buf_2`` cells on their own
 supply, feeds the inputs through 1 kOhm and loads the output with 20 pF. The operating point is
-taken in reset and reset is released at t = 0. The d_cosim outputs are given a delay of 60 ns,
-longer than the largest time step of 50 ns, because Icarus cannot go back in time when ngspice
-rejects a step that it has already simulated past.
+taken in reset and reset is released at t = 0. The d_cosim outputs are given a delay longer
+than the largest time step (60 ns against 50 ns in the step and dc decks, 120 ns against 100 ns
+in the offset deck), because Icarus cannot go back in time when ngspice rejects a step that it
+has already simulated past.
 
 .. list-table::
    :header-rows: 1
@@ -139,16 +140,17 @@ rejects a step that it has already simulated past.
      - step_v (mean over [120, 160) us less mean over [40, 80) us), settle_us (from the step
        until the output last leaves 20 mV around its final value)
    * - offset (``benches/variants.py offset``)
-     - 120 us at common modes -0.1, 0 and 0.3 V, reltol 1e-5, one ngspice process each with the
-       same seed
+     - 120 us at common modes -0.1, 0 and 0.3 V, gear at reltol 1e-3 and chgtol 1e-13, one
+       ngspice process each with the same seed
      - offset_uv (one a common mode, mean over [40, 120) us referred to the input by 100),
-       cmrr_db (0.4 V over the change of the signed offset between -0.1 and 0.3 V),
-       null_drift_mv
+       cmrr_db (the lowest over the three pairs of common modes of their spacing over the
+       change of the signed offset between them), null_drift_mv
    * - dc (``benches/variants.py dc``)
      - 120 us at 1 mV and at 9 mV, at common modes 0, -0.1 and 0.3 V
      - gain_error_pct (one a stage and common mode, last 3 us of every window in which the
-       stage drives mid_stage), transient_mv (peak deviation from the mean at 1 mV and 0 V),
-       supply_ua
+       stage drives mid_stage), transient_mv (peak deviation of out - ref from its mean at
+       1 mV and 0 V), supply_ua, and ref_peak_ua and ref_charge_fc (the ref pin's current at
+       the phase edges, judged by no row)
    * - stability (``benches/stability.spice``)
      - AC of each stage in each chop state with the other stage nulling, loops broken by 0 V
        sources at leaf ports (``benches/loops.spice``), the amplifying stage's integrator held at
@@ -174,10 +176,23 @@ Sign-off
 
 ``signoff/yarrow.toml`` is the project's configuration for the sign-off command ``signoff``. It
 includes the limits ``signoff/yarrow.limits.toml`` unchanged, lists the seven leaf cells, and
-names every bench. Every row is judged on the schematic until the input stage is drawn.
-``signoff/pending`` lists what is not met or not built yet, with the reason.
+names every bench. The ping-pong stage is drawn (``layout/pp_stage.py``), and both stages of
+every amplifier run simulate its extraction (capacitance only). The other cells are simulated
+as schematics with estimated wire loads.
+
+``signoff/pp_stage.toml`` signs off the drawn stage alone. It includes
+``signoff/pp_stage.limits.toml`` unchanged, runs the kit's DRC in KLayout and Magic's full
+rules, matches the layout against ``ip/pp_stage.spice`` in netgen, and holds the extraction to
+the row gain_ratio with ``benches/stage.spice``. ``signoff/pending`` lists what is not met or
+not built yet, with the reason.
+
+The cell testbenches of ``benches/blocks/`` run through ``benches/blocks/blocks.toml``, which
+holds the cells' own design targets as rows and the crossings that the three corners leave out
+(``make blocks`` at tt, ``make crossings`` at every corner, ``doc/crossings.rst``). They
+simulate the schematic, which since the stage is drawn carries no wire load estimate for it.
 
 Further documents: ``doc/design_review.rst`` (review findings and what covers them),
 ``doc/headroom.rst`` (stacked nodes at ss_cold and ff_hot), ``doc/cpu.rst`` (run times),
-``doc/runs.rst`` (recorded runs outside the sign-off), and the notes of design failures in
+``doc/runs.rst`` (recorded runs outside the sign-off), ``doc/crossings.rst`` (the cell
+testbenches at the crossings), and the notes of design failures in
 ``doc/notes/``.
