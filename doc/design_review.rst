@@ -60,7 +60,7 @@ Serious findings
      - serious
      - At most 60 s a 120 us transient, the clock kept inside the digital simulation, faults
        on short benches, a model stepping once a phase window
-     - ``doc/cpu.rst`` records the CPU time of each bench
+     - ``doc/cpu.rst`` records the CPU time of each bench (``make cpu``) and the wall time of CI
    * - R7
      - A 100 us step run averages the settling tail into step_v
      - serious
@@ -84,26 +84,44 @@ Serious findings
 Changes to the plan
 -------------------
 
-The first transistor-level cut departs from the reviewed plan in these points, which went to a
-second review:
+The design departs from the reviewed plan in these points. Points 1 to 6 came with the first
+transistor-level cut and went to the second review. Points 7 to 12 came with the closing of the
+corners and the drawn stage, and went to a third review.
 
 1. Bias is distributed as currents. Every cell receives 5 uA into an nMOS diode (``ibn``) or
    has 5 uA drawn from a pMOS diode (``ibp``) and makes its own cascode and gate voltages. The
-   references vvg and vcmi come from a resistor divider of the supply, 4/18 and 5/18 of VDD, so
-   the summing nodes and virtual grounds sit at 0.36 V at 1.62 V and 0.44 V at 1.98 V, and the
-   nulling integrators' output common mode at 0.45 to 0.55 V.
-2. The input pairs are pfet_01v8 with L = 0.25 um and W = 444 um (111 um2 a device), chosen
-   from the gm/ID tables because lvt devices leave no fold node at ff_hot and longer standard
-   devices leave no room for a cascoded tail at ss_cold. g_in and g_fb are near 90 uS.
+   references vvg and vcmi come from a resistor divider of the supply, now 4.5/18 and 5/18 of
+   VDD (point 9), so the summing nodes and virtual grounds sit at 0.405 V at 1.62 V and 0.495 V
+   at 1.98 V, and the nulling integrators' output common mode at 0.45 to 0.55 V.
+2. The input pairs are pfet_01v8 with L = 0.5 um and W = 301.76 um (151 um2 a device), chosen
+   from the gm/ID tables because lvt devices leave no fold node at ff_hot and 1 um devices
+   leave no room for a cascoded tail at ss_cold (point 7). g_in and g_fb are near 90 uS.
 3. The nMOS fold cascodes are gain-boosted, each booster compensated by 0.5 pF, because a plain
    cascode under a 0.4 V output gives only about 8 MOhm.
 4. Each nulling integrator has C_AZ from each output to the input of its own side, and 1.7 pF
    from its input pair's tail node to vss, which keeps its common-mode loop stable while nl is
    open and the inputs float.
 5. C_M2b runs from the non-inverting input of mid_stage to vss.
-6. In the whole-circuit benches the d_cosim outputs follow their clock edge by 60 ns and the
-   time step is at most 50 ns. The offset and dc benches run one ngspice process per input
-   condition, each with the same seed, because d_cosim runs once per process.
+6. The offset and dc benches run one ngspice process per input condition, each with the same
+   seed, because d_cosim runs once per process. The d_cosim outputs follow their clock edge by
+   more than the largest time step (60 ns against 50 ns, 120 ns against 100 ns in the offset
+   bench).
+7. The input pairs went from L = 0.25 um to 0.5 um (S1).
+8. The g_AZ degeneration went from eight res_high_po units to five, so g_AZ/g_in is near 1/33 at
+   tt instead of 1/50 (S2 and F3). The nulling bandwidth rises to about 12 kHz at tt, still below
+   f_AZ/2.
+9. vvg went from 4/18 to 4.5/18 of the supply, the fold reference from about 0.24 V to 0.22 V
+   (``xr_cn_*`` 28 um long), and the fold cascodes from 7.55 to 12.44 um wide (S3).
+10. The input switches went from 1 um to 0.42 um wide, and their gate drivers are 4 um long, so
+    each edge takes a few nanoseconds and spreads the switch charge that reaches ref
+    (``doc/notes/ref-kick.rst``).
+11. The offset bench runs at a relative tolerance of 1e-3 with a charge tolerance of 1e-13 C,
+    gear integration and a 100 ns largest step, in place of the plan's relative tolerance of 1e-5
+    or tighter (S4). ``make readback-run`` shows that 1 uV between the inputs reads back within
+    0.2 uV at this tolerance, and ``doc/cpu.rst`` compares it with the tighter ones.
+12. The ping-pong stage is drawn by ``layout/pp_stage.py``, and both stages of every amplifier
+    run simulate its extraction (capacitance only) in place of the schematic's estimated wire
+    loads.
 
 Findings on the changed plan
 ----------------------------
@@ -126,31 +144,141 @@ while the output slews or the boosters with the real mid_stage as load.
        (0.15 V against 0.45 V at ff, 85 C and -0.1 V common mode), so g_in/g_fb - 1 is -2.35%
        there and the gain error exceeds 2%
      - serious
-     - *open*: hold g_in/g_fb within 0.3% from -0.1 to 0.3 V (drain cascodes on the pairs or a
-       fold reference that follows the input common mode)
-     - The dc bench now reads the gain at -0.1, 0 and 0.3 V and shows 2.42% at ff_hot;
-       gain_error stands in ``signoff/pending``
+     - Input pairs 0.5 um long, where gm at a fixed current moves 0.3% over the V_SD range
+       instead of 1.8% (``doc/notes/gain-common-mode.rst``). Drain cascodes do not fit at the
+       bottom, and a fold reference that follows the input moves g_fb's V_SD by the same amount
+     - Row gain_ratio of ``signoff/pp_stage.toml`` (``benches/stage.spice``, on the extracted
+       stage, over the whole supply and temperature range) and the dc bench's gain_error row at
+       three common modes
    * - S2
      - With vcmi = 5/18 VDD the integrator's output window at ff, 1.62 V and 85 C is 0.275 to
        0.571 V, so the nulling range is +/-6.1 mV against the 6.75 mV (4.5 sigma) of the plan,
        and the documented +/-7.7 mV used gate voltages the integrator cannot reach
      - minor
-     - *open*: widen the range (g_AZ/g_in near 1/40, or vcmi held near 0.5 V at 1.62 V)
-     - *open*: the crossing runs and the convergence run at that corner (``signoff/pending``)
+     - g_AZ degeneration in five units instead of eight; the range is read with the real
+       integrator and set against the raw offset sigma of 100 mismatch samples
+       (``doc/notes/nulling-range.rst``)
+     - Row nulling_range of ``benches/blocks/blocks.toml`` at every corner and crossing
+       (``make crossings``, ``doc/crossings.rst``), ``doc/headroom/pp_stage.rst``
    * - S3
      - The pp_stage headroom was read with vvg at 0.4 V, but the divider gives 0.36 V at 1.62 V;
        at ff, 85 C the fold-cascode margin falls to 7 mV and the stage output resistance to
        74 MOhm (budget 50 MOhm)
      - minor
-     - *open*: rerun the headroom decks with the divider's vvg and vcmi, and keep vvg at 0.4 V
-       or more at 1.62 V
-     - *open*: the crossing runs (``signoff/pending``)
+     - vvg at 4.5/18 of the supply, fold reference lowered, fold cascodes widened
+       (``doc/notes/fold-cascode-room.rst``)
+     - Row stage_headroom of ``benches/blocks/blocks.toml`` (the bias cell's own currents and
+       references) at every corner and crossing, ``doc/headroom/pp_stage.rst``
    * - S4
      - At tt the whole sign-off already costs 128 to 142 of the 150 CPU minutes of the plan,
        before the model, the logic and flow benches and the extracted stage
      - minor
-     - *open*: cut the offset bench's cost before extraction lands
-     - ``doc/cpu.rst``
+     - The offset bench's tolerance (change 11); the lead stays at 40 us
+     - ``doc/cpu.rst`` (``make cpu``) and the wall time of ``.ci/run``
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - cmrr_db compared only the end points: offsets of 8, 2 and 8 uV at -0.1, 0 and 0.3 V give
+       an unlimited figure while the pair (-0.1 V, 0 V) is at 84 dB
+     - serious
+     - cmrr_db is the lowest over every pair of the three common modes, from the signed offsets
+       of one sample
+     - ``tests/test_measure.py`` (end points that agree, unequal values in both orders, a
+       missing and a garbled input); the cmrr row
+   * - C2
+     - No least reset time was given: with C_AZ discharged and reset released as soon as the
+       bias is up, a 3 sigma stage is not nulled 40 us after release
+     - serious
+     - Reset must be held 40 us after the supply and bias are up; in reset both nulling loops
+       run (``doc/runs.rst``)
+     - ``make powerup-run``: supply from 0 V, C_AZ discharged, 4.5 mV written into a copy of
+       the stage, release at the least time, offset within 20 uV in the first two chop periods
+
+Repairs after the first landing
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Case
+     - Fix
+     - Covered by
+   * - The cell testbenches named the kit by an absolute path, and the ss_cold and ff_hot
+       headroom decks were two copies of one bench
+     - Every cell testbench is a signoff deck with the corner, supply and temperature as
+       parameters (``benches/blocks/blocks.toml``); one headroom deck
+     - ``make blocks`` at tt, ``make crossings`` at every corner and crossing
+   * - ``benches/loops.spice`` repeats the wiring of the top, so a change to the top would not
+       reach the stability and noise benches
+     - A test compares the two after joining the nets of every loop break
+     - ``tests/test_loops.py`` (with a swapped pair, a break left open and a missing instance)
+   * - The input switches kick their charge into ref, which jumped by 3.6 mV at every handover,
+       while transient_mv read the output alone
+     - transient_mv reads out - ref; smaller input switches with slow gate drivers; the dc
+       bench prints the ref pin's peak current and charge per edge
+       (``doc/notes/ref-kick.rst``)
+     - ``tests/test_measure.py``; the switching_transient row
+   * - ``make`` needed matplotlib, which only ``.ci/run`` installed
+     - The main job checks its Python packages and installs those missing
+     - ``make deps``
+
+Findings on the closing of the corners
+--------------------------------------
+
+The third review worked its cases on the changed circuit (points 7 to 12) at the worst corners,
+with cell and whole-circuit runs on the schematic and on the extracted stage. It did not run the
+mismatch offset bench on the extraction, the step and noise benches, or the dc bench at tt and
+ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - On the extracted stage at ff_hot the switching transient is 2.51 mV and each switch edge
+       moves 14.1 fC through ref, against 0.68 mV and 1.17 fC on the schematic, and the offset
+       of a nominal sample is +2.0 uV against -0.09 uV. The extraction couples the input-switch
+       gates to the g_fb gates unequally (6.8 fF from sc to gnf against 0.2 fF on the other side)
+     - minor
+     - FIX_F1
+     - COVER_F1
+   * - F2
+     - The top headroom held at ss_cold only at the bias cell's own 3.2 uA: the cell testbench,
+       with ideal 5 uA bias lines and vvg at 4/18 of the supply, read -12.5 mV on the g_in tail
+       cascode at 0.31 V
+     - minor
+     - The headroom testbench takes its currents and references from the bias cell; the
+       resistors-low crossing at ss, 1.62 V, -40 C is one of its corners
+     - Row stage_headroom of ``benches/blocks/blocks.toml`` (``make crossings``)
+   * - F3
+     - With six degeneration units the nulling range at ff, 1.62 V, 85 C was 5.64 mV against
+       4.5 sigma = 5.16 mV, a margin within the 7% standard error of a sigma from 100 samples
+     - minor
+     - Five units (change 8)
+     - Row nulling_range of ``benches/blocks/blocks.toml``
+   * - F4
+     - The offset bench's CPU figures were schematic figures, while every amplifier run now
+       simulates the extracted stage, at more than twice the cost of a time point
+     - minor
+     - The cost is measured on the extraction, alone and eight side by side
+     - ``doc/cpu.rst`` (``make cpu``) and the wall time of ``.ci/run``
 
 Minor findings
 --------------
@@ -163,9 +291,9 @@ Minor findings
      - Fix
      - Covered by
    * - A CMRR of 100 dB over (-0.1 V, 0 V) needs 1 uV agreement between runs
-     - cmrr_db over -0.1 and 0.3 V, offset bench at reltol 1e-5, each common mode run in its own
-       process with the same seed
-     - ``benches/offset.spice``; the 1 uV read-back run is *open*
+     - Each common mode runs in its own process with the same seed, at a tolerance that the
+       read-back run shows sufficient
+     - ``make readback-run`` (``doc/runs.rst``)
    * - The output floor equals ref, so a negative offset clips
      - Output linear down to 0.15 V at ss_cold and 1.62 V
      - ``doc/headroom/out_stage.rst``
@@ -174,7 +302,7 @@ Minor findings
      - ``tests/rtl/timing_gen_tb.sv``
    * - The offset bench cannot tell a settled nulling loop from a dead one
      - null_drift_mv printed; a transistor run from a 2 mV displacement shows convergence
-     - ``benches/measure.py`` prints null_drift_mv; the convergence run is *open*
+     - ``benches/measure.py`` prints null_drift_mv; ``make convergence-run`` (``doc/runs.rst``)
    * - Each stage's gain window carries about 29% of the other stage
      - Gain read in the last 3 us of each window
      - ``benches/measure.py``, ``tests/test_measure.py``
