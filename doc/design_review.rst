@@ -107,7 +107,7 @@ corners and the drawn stage, and went to a third review.
    more than the largest time step (60 ns against 50 ns, 120 ns against 100 ns in the offset
    bench).
 7. The input pairs went from L = 0.25 um to 0.5 um (S1).
-8. The g_AZ degeneration went from eight res_high_po units to five, so g_AZ/g_in is near 1/33 at
+8. The g_AZ degeneration went from eight res_high_po units to five, so g_AZ/g_in is near 1/35 at
    tt instead of 1/50 (S2 and F3). The nulling bandwidth rises to about 12 kHz at tt, still below
    f_AZ/2.
 9. vvg went from 4/18 to 4.5/18 of the supply, the fold reference from about 0.24 V to 0.22 V

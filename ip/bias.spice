@@ -30,8 +30,8 @@ xr_pc pr pc vss sky130_fd_pr__res_high_po w=0.35 l=60
 xpcs pc ng vss vss sky130_fd_pr__nfet_01v8 w=11.84 l=4 nf=1 ad=3.4336 as=3.4336 pd=24.26 ps=24.26
 * copy of the core mirror
 xncs nc pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=31.81 l=4 nf=1 ad=9.2249 as=9.2249 pd=64.2 ps=64.2
-* sink cascode shift, 0.35 V at 5 uA, covers the cascode body effect
-xr_nc nc nr vss sky130_fd_pr__res_high_po w=0.35 l=75
+* sink cascode shift, 0.3 V at 5 uA, so the output cascodes keep saturation at ff, 85 C and 1.62 V
+xr_nc nc nr vss sky130_fd_pr__res_high_po w=0.35 l=64
 * replica of the sink mirror
 xncd nr nr vss vss sky130_fd_pr__nfet_01v8 w=6.48 l=4 nf=1 ad=1.8792 as=1.8792 pd=13.54 ps=13.54
 

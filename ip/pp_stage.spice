@@ -55,7 +55,7 @@ xaz_n fp azn san san sky130_fd_pr__pfet_01v8_lvt w=4.3 l=1 nf=1 ad=1.247 as=1.24
 * g_az tails, one source unit
 xtaz_p sap ibp vdd vdd sky130_fd_pr__pfet_01v8 w=4.93 l=4 nf=1 ad=1.4297 as=1.4297 pd=10.44 ps=10.44
 xtaz_n san ibp vdd vdd sky130_fd_pr__pfet_01v8 w=4.93 l=4 nf=1 ad=1.4297 as=1.4297 pd=10.44 ps=10.44
-* degeneration, five units for g_in/33 at tt, so the nulling range keeps 4.5 sigma at ff, 1.62 V, 85 C
+* degeneration, five units for g_in/35 at tt, so the nulling range keeps 4.5 sigma at ff, 1.62 V, 85 C
 xr_az_1 sap raz1 vss sky130_fd_pr__res_high_po w=0.35 l=110
 xr_az_2 raz1 raz2 vss sky130_fd_pr__res_high_po w=0.35 l=110
 xr_az_3 raz2 raz3 vss sky130_fd_pr__res_high_po w=0.35 l=110

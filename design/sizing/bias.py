@@ -35,7 +35,7 @@ def rows(tables):
         fixed("xr_pc", "res_high_po", w=0.35, l=60.0, reason="source cascode shift, 0.3 V at 5 uA"),
         scaled("xncs", mirror_p, 1, "copy of the core mirror"),
         scaled("xncd", mirror_n, 1, "replica of the sink mirror"),
-        fixed("xr_nc", "res_high_po", w=0.35, l=75.0, reason="sink cascode shift, 0.35 V at 5 uA, covers the cascode body effect"),
+        fixed("xr_nc", "res_high_po", w=0.35, l=64.0, reason="sink cascode shift, 0.3 V at 5 uA, leaves the cascodes room at ff, 85 C and 1.62 V"),
 
         # sink reference
         scaled("xpr", mirror_p, 1, "copy of the core mirror"),

@@ -38,7 +38,7 @@ def rows(tables):
         mos("xaz_*", "pfet_01v8_lvt", l=1.0, gm_id=15, i_d=AZ_CURRENT, tables=tables,
             reason="g_az, lvt for gate range 0.3 to 0.72 V"),
         fixed("xr_az_*", "res_high_po", w=0.35, l=110.0,
-              reason="g_az degeneration in five units, g_in/33 at tt and linear over the nulling range"),
+              reason="g_az degeneration in five units, g_in/35 at tt and linear over the nulling range"),
 
         # pMOS sources, all from one unit
         units("xtcm_*", unit, CMC_CURRENT, "top source, part steered by cmc, twice the cmc diode"),

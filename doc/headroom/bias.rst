@@ -1,169 +1,52 @@
 Bias headroom
 =============
 
-Every stacked node of ``bias`` at ss_cold (ss, -40 C) and ff_hot (ff, 85 C), both at 1.62 V.
-The source outputs are held at 1.0 V and the sink outputs at 0.7 V, the ends of their load
-ranges that leave the output stacks the least room. The margin is V_DS - V_DSsat from the
-kit model, magnitudes for pMOS. ``xpo_sa``, ``xpoc_sa``, ``xno_sa`` and ``xnoc_sa`` stand
-for every output of their kind.
+Every stacked node of ``bias`` at ss_cold (ss, -40 C) and ff_low_supply (ff, 85 C), both at 1.62 V, from the headroom run of ``doc/headroom.rst`` in amplification. Each output works into its own load in that circuit: ``xpoc_sa`` and ``xnoc_sa`` feed the diodes of pp_stage, ``xnoc_ca`` that of cmfb, and ``xnoc_ia``, ``xnoc_m`` and ``xnoc_o`` those of null_int, mid_stage and out_stage. The unused outputs are held at 0.7 V. The margin is V_DS - V_DSsat from the kit model, magnitudes for pMOS, and the table is printed by ``doc/headroom/table.py``.
 
-.. list-table::
-   :header-rows: 1
+==========  ======  ======  ============  ==============  ==================  ====================
+Device      Drain   Source  ss_cold V_DS  ss_cold margin  ff_low_supply V_DS  ff_low_supply margin
+==========  ======  ======  ============  ==============  ==================  ====================
+xp1         ng      vdd     0.939         +0.834          0.987               +0.775
+xp2         pg      vdd     0.776         +0.672          0.491               +0.279
+xn1         ng      vss     0.681         +0.601          0.632               +0.476
+xn2_1       pg      rs      0.794         +0.744          1.050               +0.958
+xpcd        pr      vdd     0.776         +0.672          0.494               +0.280
+xpcs        pc      vss     0.609         +0.529          0.731               +0.575
+xncs        nc      vdd     0.656         +0.552          0.519               +0.307
+xncd        nr      vss     0.716         +0.614          0.688               +0.487
+xpr         pra     vdd     0.222         +0.118          0.386               +0.174
+xprc        nm      pra     0.681         +0.599          0.545               +0.378
+xnrc        nm      nra     0.549         +0.445          0.381               +0.185
+xnr         nra     vss     0.167         +0.065          0.308               +0.106
+xpo_sa      po_sa   vdd     0.222         +0.118          0.386               +0.174
+xpoc_sa     ibn_sa  po_sa   0.697         +0.615          0.558               +0.393
+xno_sa      no_sa   vss     0.164         +0.062          0.304               +0.102
+xnoc_sa     ibp_sa  no_sa   0.240         +0.134          0.256               +0.057
+xnoc_ca     ibp_ca  no_ca   0.240         +0.134          0.256               +0.057
+xnoc_ia     ibp_ia  no_ia   0.218         +0.111          0.226               +0.025
+xnoc_m      ibp_m   no_m    0.218         +0.111          0.226               +0.025
+xnoc_o      ibp_o   no_o    0.218         +0.111          0.226               +0.025
+xsu_sense   su      vss     0.016         -0.045          0.012               -0.114
+xsu_inject  pg      ng      0.163         +0.127          0.496               +0.441
+==========  ======  ======  ============  ==============  ==================  ====================
 
-   * - Device
-     - Role
-     - ss_cold V_DS
-     - ss_cold margin
-     - ff_hot V_DS
-     - ff_hot margin
-   * - xp1
-     - core mirror
-     - 0.93
-     - 0.82
-     - 1.00
-     - 0.81
-   * - xp2
-     - core mirror diode
-     - 0.79
-     - 0.68
-     - 0.47
-     - 0.27
-   * - xn1
-     - core diode
-     - 0.69
-     - 0.60
-     - 0.62
-     - 0.47
-   * - xn2_1
-     - core, four copies
-     - 0.78
-     - 0.73
-     - 1.08
-     - 0.99
-   * - xpcd
-     - source cascode bias replica
-     - 0.79
-     - 0.68
-     - 0.47
-     - 0.27
-   * - xpcs
-     - source cascode bias sink
-     - 0.59
-     - 0.51
-     - 0.77
-     - 0.63
-   * - xncs
-     - sink cascode bias source
-     - 0.60
-     - 0.48
-     - 0.49
-     - 0.30
-   * - xncd
-     - sink cascode bias replica
-     - 0.73
-     - 0.62
-     - 0.67
-     - 0.48
-   * - xpr
-     - sink reference, mirror
-     - 0.23
-     - 0.12
-     - 0.37
-     - 0.17
-   * - xprc
-     - sink reference, cascode
-     - 0.67
-     - 0.58
-     - 0.58
-     - 0.43
-   * - xnrc
-     - sink reference, cascode
-     - 0.52
-     - 0.41
-     - 0.32
-     - 0.14
-   * - xnr
-     - sink reference, mirror
-     - 0.21
-     - 0.10
-     - 0.35
-     - 0.16
-   * - xpo_sa
-     - source output mirror
-     - 0.23
-     - 0.11
-     - 0.36
-     - 0.17
-   * - xpoc_sa
-     - source output cascode
-     - 0.39
-     - 0.30
-     - 0.26
-     - 0.10
-   * - xno_sa
-     - sink output mirror
-     - 0.21
-     - 0.10
-     - 0.35
-     - 0.16
-   * - xnoc_sa
-     - sink output cascode
-     - 0.49
-     - 0.38
-     - 0.35
-     - 0.17
-   * - xsu_sense
-     - start-up sense
-     - 0.01
-     - triode
-     - 0.01
-     - triode
-   * - xsu_inject
-     - start-up injection
-     - 0.14
-     - off
-     - 0.54
-     - off
+``xsu_sense`` is a switch that holds the start-up node near ground once the core runs, so it sits in triode by design. ``xsu_inject`` has V_GS near -0.6 V in operation.
 
-``xsu_sense`` is a switch that holds the start-up node near ground once the core runs, so
-it sits in triode by design. ``xsu_inject`` has V_GS near -0.6 V in operation.
+The sink outputs are the tightest. Their ports sit one pMOS diode voltage below the supply, and the long pMOS diodes of the loads (L = 4 um) need 1.06 to 1.09 V at ff_low_supply, so the ports of null_int, mid_stage and out_stage sit at 0.53 V. Their cascodes (``xnoc_ia``, ``xnoc_m``, ``xnoc_o``) keep 25 mV there, and those of pp_stage and cmfb (0.56 V) 57 mV, because the sink cascode shift ``xr_nc`` moves 0.3 V at 5 uA (``doc/notes/bias-sink-cascode-room.rst``). The mirrors below them keep 102 mV. At ss_cold every output keeps at least 62 mV.
 
 Windows
 -------
 
-.. list-table::
-   :header-rows: 1
+=======================  =======  =============
+Quantity                 ss_cold  ff_low_supply
+=======================  =======  =============
+output current (uA)      3.45     6.95
+ibn_s, pp_stage (V)      0.700    0.675
+ibp_s, pp_stage (V)      0.405    0.560
+ibp_c, cmfb (V)          0.405    0.560
+ibp_i, ibp_m, ibp_o (V)  0.382    0.529
+vvg (V)                  0.405    0.405
+vcmi (V)                 0.451    0.451
+=======================  =======  =============
 
-   * - Quantity
-     - Required
-     - ss_cold, 1.62 V
-     - ff_hot, 1.62 V
-   * - source output port voltage, all devices saturated
-     - 0.4 to 1.0 V
-     - up to 1.30 V
-     - up to 1.10 V
-   * - sink output port voltage, all devices saturated
-     - 0.7 to 1.4 V
-     - down to 0.32 V
-     - down to 0.53 V
-   * - output current
-     - 5 uA nominal
-     - 4.05 uA
-     - 5.66 uA
-   * - vvg
-     - 0.4 to 0.5 V
-     - 0.405 V
-     - 0.405 V
-   * - vcmi
-     - 0.5 V within 50 mV
-     - 0.45 V
-     - 0.45 V
-
-The output current follows the beta multiplier, which holds gm rather than current constant,
-so it rises with temperature (4.05 uA at -40 C, 5.82 uA at 85 C and 1.98 V). vvg and vcmi are
-4.5/18 and 5/18 of vdd, taken from 18 res_high_po units of 100 kOhm, the fifth of them split
-in two halves with vvg between them. They carry no process or temperature error and move only
-with the supply, which gives 0.405 to 0.495 V and 0.45 to 0.55 V over 1.62 to 1.98 V. vvg was
-4/18 of vdd (0.36 V at 1.62 V), which left the fold cascodes of the stage out of saturation at
-ff, 85 C (``doc/notes/fold-cascode-room.rst``). The vvg and vcmi figures come from the headroom
-run (``doc/headroom.rst``), and the rest of this page from ``benches/blocks/bias.spice``.
+The output current follows the beta multiplier, which holds gm rather than current constant, so it rises with temperature. ``benches/blocks/bias.spice`` (``signoff sim benches/blocks/blocks.toml bias --corner ss_cold,ff_low_supply``), with nMOS and pMOS diode loads, reads 3.45 uA at ss_cold and 6.95 uA at ff_low_supply, and an output current that moves by at most 0.21% over port voltages of 0.4 to 1.0 V (sources) and 0.4 to 1.1 V (sinks). vvg and vcmi are 4.5/18 and 5/18 of vdd, taken from 18 res_high_po units of 100 kOhm, the fifth of them split in two halves with vvg between them. They carry no process or temperature error and move only with the supply, which gives 0.405 to 0.495 V and 0.45 to 0.55 V over 1.62 to 1.98 V. vvg was 4/18 of vdd (0.36 V at 1.62 V), which left the fold cascodes of the stage out of saturation at ff, 85 C (``doc/notes/fold-cascode-room.rst``).

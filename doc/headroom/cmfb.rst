@@ -1,20 +1,20 @@
 cmfb headroom
 =============
 
-The common-mode feedback of one stage is a pair of lvt pMOS differential pairs. Each compares one output (sop or son) with vvg, and the currents of the two sensing halves are summed in an nMOS diode. A mirror of that diode pulls the cmc diode, whose gate drives the two-unit cmc part of each top source in the stage. Every branch stacks at most two devices between the rails. The figures come from the same headroom run and operating points as the pp_stage table (1.62 V, amplification, worst of -0.1 and 0.3 V at the stage input), with vvg at 0.405 V and sop and son at 0.409 V (ss_cold) and 0.425 V (ff_hot).
+The common-mode feedback of one stage is a pair of lvt pMOS differential pairs. Each compares one output (sop or son) with vvg, and the currents of the two sensing halves are summed in an nMOS diode. A mirror of that diode pulls the cmc diode, whose gate drives the two-unit cmc part of each top source in the stage. Every branch stacks at most two devices between the rails. The figures come from the headroom run of ``doc/headroom.rst`` and are printed by ``doc/headroom/table.py`` (1.62 V, amplification, worst of -0.1 and 0.31 V at the stage input and of both chop states), with vvg at 0.405 V and sop and son at 0.409 V (ss_cold) and 0.425 V (ff_low_supply).
 
-=======  =====  ======  ============  ==============  ===========  =============
-Device   Drain  Source  ss_cold V_DS  ss_cold margin  ff_hot V_DS  ff_hot margin
-=======  =====  ======  ============  ==============  ===========  =============
-xtail_p  tp     vdd     0.457         +0.369          0.737        +0.588
-xsen_p   sum    tp      0.589         +0.484          0.374        +0.168
-xref_p   vss    tp      1.163         +1.056          0.883        +0.663
-xnd      sum    vss     0.574         +0.500          0.509        +0.371
-xnm      cmc    vss     0.408         +0.334          0.569        +0.431
-xpd      cmc    vdd     1.212         +1.126          1.051        +0.907
-=======  =====  ======  ============  ==============  ===========  =============
+=======  =====  ======  ============  ==============  ==================  ====================
+Device   Drain  Source  ss_cold V_DS  ss_cold margin  ff_low_supply V_DS  ff_low_supply margin
+=======  =====  ======  ============  ==============  ==================  ====================
+xtail_p  tp     vdd     0.457         +0.369          0.737               +0.587
+xsen_p   sum    tp      0.588         +0.483          0.374               +0.168
+xref_p   vss    tp      1.162         +1.056          0.883               +0.663
+xnd      sum    vss     0.574         +0.500          0.509               +0.371
+xnm      cmc    vss     0.408         +0.334          0.569               +0.431
+xpd      cmc    vdd     1.212         +1.126          1.051               +0.907
+=======  =====  ======  ============  ==============  ==================  ====================
 
-The sense pairs are lvt because their gates sit near 0.4 V. With pfet_01v8 the tail node would be near 1.55 V at ss_cold. The summing diode and mirror are lvt nMOS, so the drains of the sense devices stay low enough at ff_hot, where the sense devices are the tightest (+0.168 V).
+The sense pairs are lvt because their gates sit near 0.4 V. With pfet_01v8 the tail node would be near 1.55 V at ss_cold. The summing diode and mirror are lvt nMOS, so the drains of the sense devices stay low enough at ff_low_supply, where the sense devices are the tightest (+0.168 V).
 
 Loop
 ----
