@@ -347,29 +347,38 @@ def floorplan(stage):
     def named(prefix):
         return [n for n in s.devices if n.startswith(prefix)]
 
+    def switches():
+        # p side on the left, its mirror image with the n side on the right, so every switch
+        # gate has the same neighbours as its mate
+        left = [s.fingers(n)[0] for n in ("xsi_inp_p", "xsi_fb_p", "xsi_ref_n", "xsi_inn_n")]
+        right = [s.fingers(n)[0] for n in ("xsi_inn_p", "xsi_ref_p", "xsi_fb_n", "xsi_inp_n")]
+        right = [f[2::-1] + f[3:] for f in right]
+        assert set(named("xsi_")) <= s.used
+        return mos_block("switches", "n", [[f] for f in left + right], "vss")
+
     rows = []
 
-    # switch drivers, input switches, bias diode
-    rows.append([block("logic_p", "p", named("xlp_"), "vdd", share=False),
-                 block("logic_n", "n", named("xln_"), "vss", share=False),
-                 block("switches", "n", named("xsi_"), "vss", share=False),
-                 block("bias_p", "p", ["xdp", "xbcn_s"], "vdd")])
+    # input switches, bias diode, switch drivers
+    rows.append([switches(),
+                 block("bias_p", "p", ["xdp", "xbcn_s"], "vdd"),
+                 block("logic_p", "p", named("xlp_"), "vdd", share=False),
+                 block("logic_n", "n", named("xln_"), "vss", share=False)])
 
     # g_in and g_fb
     rows.append(pair_array(s))
 
-    # pMOS sources and cascodes, output steering
+    # pMOS sources and cascodes, output steering at the far end from the fold cascodes
     rows.append([matched("tails", "p", ("xtail_in", "xtail_fb"), "vdd", 16, "ABBAABBAABBAABBA"),
                  matched("tail_cascodes", "p", ("xtcas_in", "xtcas_fb"), "vdd", 4, "ABBA")])
-    rows.append([block("sources", "p", ["xtaz_p", "xtaz_n", "xbt_p", "xbt_n", "xtop_p", "xtcm_p", "xtcm_n", "xtop_n"],
+    rows.append([block("steering", "n", named("xso_"), "vss", share=False),
+                 block("sources", "p", ["xtaz_p", "xtaz_n", "xbt_p", "xbt_n", "xtop_p", "xtcm_p", "xtcm_n", "xtop_n"],
                        "vdd"),
                  block("cascodes", "p", ["xpcas_p", "xpcas_n", "xbcp_d"], "vdd",
                        fingers={"xpcas_p": 2, "xpcas_n": 2, "xbcp_d": 2}),
                  block("az_p", "p", ["xaz_p"], "sap", lvt=True),
                  block("az_n", "p", ["xaz_n"], "san", lvt=True),
                  block("fold_cascodes", "n", ["xncas_p", "xncas_n"], "vss", lvt=True,
-                       fingers={"xncas_p": 2, "xncas_n": 2}),
-                 block("steering", "n", named("xso_"), "vss", share=False)])
+                       fingers={"xncas_p": 2, "xncas_n": 2})])
 
     # nMOS sinks and loads, booster pairs
     rows.append([matched("sinks", "n", ("xsink_p", "xsink_n"), "vss", 4, "ABBA"),
@@ -415,7 +424,32 @@ def mirrored(nets, order):
     return single[:half] + sides["p"] + sides["n"][::-1] + single[half:]
 
 
-def assemble(rows, ports):
+def switch_nets(devices):
+    """nets of the switch drivers and gates, and the nets that the input switches connect"""
+    driven, switched = set(), set()
+    for name, device in devices.items():
+        if name.startswith(("xlp_", "xln_")):
+            driven.update(device["nets"][:3])
+        elif name.startswith(("xsi_", "xso_")):
+            driven.add(device["nets"][1])
+        if name.startswith("xsi_"):
+            switched.update(device["nets"][0:3:2])
+    return driven - {"vdd", "vss"}, switched
+
+
+def channel(nets, driven, switched, order):
+    """switched nets mirrored, other quiet nets, vss, switch drive, then vdd against the next channel"""
+    noisy = nets & driven
+    if not noisy or noisy == nets:
+        return mirrored(nets, order)
+    near = nets & switched
+    rest = nets - noisy - near - {"vss", "vdd"}
+    vss = ["vss"] if "vss" in nets else []
+    vdd = ["vdd"] if "vdd" in nets else []
+    return mirrored(near, order) + mirrored(rest, order) + vss + mirrored(noisy, order) + vdd
+
+
+def assemble(rows, ports, driven, switched):
     cell = gdstk.Cell("pp_stage")
     nets = {p["net"] for row in rows for b in row for p in b.pins}
     order = mate_order(nets)
@@ -424,14 +458,23 @@ def assemble(rows, ports):
     channels = []
     for row in rows:
         for side in ("top", "bottom"):
-            channels.append(mirrored({p["net"] for b in row for p in b.pins if p["side"] == side}, order))
+            nets_here = {p["net"] for b in row for p in b.pins if p["side"] == side}
+            channels.append(channel(nets_here, driven, switched, order))
     count = {}
     for members in channels:
         for net in members:
             count[net] = count.get(net, 0) + 1
+
+    # trunks on the left, except those of the switch drive, which go right of their row so that
+    # their tracks never run beside or across the tracks and trunks of the switched nets
     trunk_nets = sorted((n for n in count if count[n] > 1), key=order)
-    trunk_x = {net: 500 + i * TRUNK_PITCH for i, net in enumerate(trunk_nets)}
-    left = 500 + len(trunk_nets) * TRUNK_PITCH + 2000
+    far = [n for n in trunk_nets if n in driven]
+    near = [n for n in trunk_nets if n not in driven]
+    trunk_x = {net: 500 + i * TRUNK_PITCH for i, net in enumerate(near)}
+    left = 500 + len(near) * TRUNK_PITCH + 2000
+    width = max((sum(b.bbox()[2] - b.bbox()[0] + BLOCK_GAP for b in row) for row in rows
+                 if {p["net"] for b in row for p in b.pins} & set(far)), default=0)
+    trunk_x.update({net: left + width + 2000 + i * TRUNK_PITCH for i, net in enumerate(far)})
 
     # rows from the top down
     y = 0
@@ -461,6 +504,20 @@ def assemble(rows, ports):
                 via1(cell, px, ty)
                 cell.add(rect("met2", px - 130, min(py, ty) - 160, px + 130, max(py, ty) + 160))
 
+        # where a channel holds switch drive, vss and vdd run the length of the drive tracks to screen
+        # them, and every switched track spans all the switches, so each gate sees what its mate sees
+        for ys in (top_y, bottom_y):
+            reach = [x for net, ty in ys.items() if net in driven
+                     for x in tracks[(net, ty)] + [trunk_x.get(net, tracks[(net, ty)][0])]]
+            if not reach:
+                continue
+            span = [x for net, ty in ys.items() if net in switched for x in tracks[(net, ty)]]
+            for net, ty in ys.items():
+                if net in ("vss", "vdd"):
+                    tracks[(net, ty)] += [min(reach), max(reach)]
+                elif net in switched:
+                    tracks[(net, ty)] += [min(span), max(span)]
+
     # blocks
     for block, dx, dy in placed:
         for layer, x0, y0, x1, y1 in block.shapes:
@@ -470,8 +527,9 @@ def assemble(rows, ports):
     span = {}
     labelled = set()
     for (net, ty), xs in sorted(tracks.items(), key=lambda item: -item[0][1]):
-        x0 = trunk_x[net] if net in trunk_x else min(xs)
-        cell.add(rect("met1", x0 - 200, ty - TRACK_WIDTH // 2, max(xs) + 200, ty + TRACK_WIDTH // 2))
+        ends = xs + [trunk_x[net]] if net in trunk_x else xs
+        x0 = min(ends)
+        cell.add(rect("met1", x0 - 200, ty - TRACK_WIDTH // 2, max(ends) + 200, ty + TRACK_WIDTH // 2))
         if net in trunk_x:
             via1(cell, trunk_x[net], ty)
             low, high = span.get(net, (ty, ty))
@@ -501,7 +559,7 @@ def main():
         sys.exit("devices not drawn: %s" % " ".join(left_out))
 
     library = gdstk.Library("pp_stage", unit=1e-6, precision=5e-9)
-    library.add(assemble(rows, ports))
+    library.add(assemble(rows, ports, *switch_nets(devices)))
     os.makedirs(os.path.dirname(args.output), exist_ok=True)
     library.write_gds(args.output)
     print("wrote %s" % args.output)
