@@ -29,15 +29,17 @@ BENCHES = {
     "startup": "startup/tt_temp_-40_vdd_1.62/run.sp",
 }
 
-INCLUDE = re.compile(r"^\.include\s+\"?(\S*?cells\.spice)\"?\s*$", re.M)
+INCLUDE = re.compile(r"^\.include\s+\"?((?:\S*/)?cells\.spice)\"?\s*$", re.M)
 SUBCIRCUIT = re.compile(r"^\.subckt\s+pp_stage\s.*?^\.ends\b[^\n]*\n", re.M | re.S | re.I)
 
 
 def schematic_cells(cells):
     schematic = (ROOT / "ip" / "pp_stage.spice").read_text()
     own = SUBCIRCUIT.search(schematic)
-    if not own or not SUBCIRCUIT.search(cells):
-        raise RuntimeError("pp_stage subcircuit not found in the cells or in ip/pp_stage.spice")
+    if not own:
+        raise RuntimeError("pp_stage subcircuit not found in ip/pp_stage.spice")
+
+    # a bench without the stage (startup) runs the same cells either way
     return SUBCIRCUIT.sub(lambda _: own.group(0), cells, count=1)
 
 

@@ -1,58 +1,85 @@
 Run times
 =========
 
-The figures below are a benchmark, not a timed test. Each is the CPU time of one ngspice run
-on one thread at the typical corner, on the 8-core machine that also runs CI. They come from
-schematic simulations with ``signoff sim signoff/yarrow.toml BENCH --corner tt``, read from
-``time`` around that command, or from the process accounting of scratch runs of a bench's own
-deck, as named, all on the cells of commit e79f4cc. ngspice's own ``Total analysis time`` is
-wall time, so it grows with the load of the machine.
+The figures below are a benchmark, not a timed test. Each is the CPU time (user and system) of
+one ngspice run on one thread at the typical corner, on the 8-core machine that also runs CI,
+measured by ``make cpu`` (``benches/cpu.py``) on the decks of the sign-off run that ``.ci/run``
+made in a fresh clone of commit 4100ab7. Each deck was run as the sign-off ran it, with both
+ping-pong stages extracted, and again with the stage's schematic put back in place of the
+extraction. Each was run once alone and once as eight copies started together on an otherwise
+idle machine. The stability, noise and startup decks are those at 1.62 V and -40 C, the offset
+deck is sample 1 at -0.1 V and the dc deck is 1 mV at 0 V common mode.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Simulated
-     - CPU time of one run
+     - Schematic alone
+     - Schematic, eight side by side
+     - Extracted alone
+     - Extracted, eight side by side
      - Runs in a whole sign-off
    * - step
-     - 160 us transient, 6,390 time points
-     - 31 s
+     - 160 us transient
+     - 53 s
+     - 137 s
+     - 127 s
+     - 216 s
      - 3
    * - offset
-     - three 120 us transients at a relative tolerance of 1e-3 and a charge tolerance of
-       1e-13 C with gear, about 2,200 time points each
-     - 10 s each, 30 s a sample
-     - 36 (108 transients)
+     - 120 us transient, tolerance of ``benches/offset.spice``
+     - 15 s
+     - 15 s
+     - 36 s
+     - 48 s
+     - 108 (36 commands of three)
    * - dc
-     - six 120 us transients (1 and 9 mV at three common modes) with gear, about 5,200 time
-       points each
-     - 23 s each
-     - 3 (18 transients)
+     - 120 us transient
+     - 32 s
+     - 38 s
+     - 105 s
+     - 107 s
+     - 18 (3 commands of six)
    * - stability
      - 8 operating points and 20 AC sweeps
-     - 42 s
+     - 62 s
+     - 97 s
+     - 139 s
+     - 307 s
      - 12
    * - noise
      - 4 operating points and 4 single-frequency .noise runs
-     - 11 s
+     - 18 s
+     - 37 s
+     - 41 s
+     - 77 s
      - 12
    * - startup
-     - two supply-ramp transients and an operating point
-     - 9 s
+     - two supply-ramp transients and an operating point, bias cell only
+     - 4 s
+     - 17 s
+     - 4 s
+     - 11 s
      - 12
 
-The offset figure is the scratch run described under the offset bench below, and the dc figure
-comes from ``signoff sim signoff/yarrow.toml dc --corner tt -j 1`` (6 transients in 139 s of
-user time). On the changed input stage described below the same dc command took 213 s, 35 s a
-transient. The other rows were measured before the offset bench changed and were not run
-again.
+The schematic of the stage carries no wire load estimate any more, so its column is somewhat
+cheaper than the schematic runs of earlier commits. The extraction costs 2.2 to 3.3 times the
+schematic's CPU time alone. It holds 243 transistors a stage against 76 in the schematic,
+because every finger is a device of its own, and 573 capacitors, about a quarter of the
+extracted cost (a scratch offset run on an earlier drawing of the stage took 33 s without them
+against 44 s). The startup bench simulates no stage, so its two columns differ only by the
+spread between runs.
 
-Summed over a whole sign-off with these typical-corner times, the runs come to about 39 CPU
-minutes, against about 139 before the offset bench changed. The runs at ss_cold and ff_hot were
-not timed one by one. ``.ci/run`` in a fresh clone with an empty HOME took 28.5 minutes of wall
-time on 8 cores with the former offset bench, of which ``signoff run signoff/yarrow.toml -j 8``
-spent 28.1 minutes on the specification rows. CI has not been run since the change.
+Summed with the extracted figures alone, a whole sign-off of ``signoff/yarrow.toml`` comes to
+about 139 CPU minutes, of which the offset bench takes 65, dc 31 and stability 28. With the
+figures of eight side by side it comes to 208 CPU minutes, which overstates what CI sees,
+because there the decks that run together differ. The run of ``.ci/run`` in a fresh clone of
+commit 4100ab7 with an empty HOME took 21.2 minutes of wall time on 8 cores (rc 0). Of that,
+``signoff run signoff/pp_stage.toml -j 8`` took about 1.5 minutes (DRC, LVS, extraction, the
+12 stage runs and the planted layout fault) and the specification rows of
+``signoff run signoff/yarrow.toml -j 8`` 19.6 minutes. On a machine with 2 cores the same
+CPU time needs about 70 to 105 minutes, inside CI's limit of 120 minutes but with little room.
 
 Offset bench
 ------------

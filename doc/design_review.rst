@@ -257,8 +257,12 @@ ss_cold.
        of a nominal sample is +2.0 uV against -0.09 uV. The extraction couples the input-switch
        gates to the g_fb gates unequally (6.8 fF from sc to gnf against 0.2 fF on the other side)
      - minor
-     - FIX_F1
-     - COVER_F1
+     - The input switches are drawn as mirror images of their mates, and the switch-gate and
+       driver tracks run in their own channel section, behind vss, away from the tracks of
+       the transconductor gates and inputs. Every such coupling is now 0.022 fF or less, and
+       at ff_hot the extraction reads 0.15 mV, 1.6 fC per edge and -0.12 uV
+       (``doc/notes/layout-switch-coupling.rst``)
+     - The switching_transient and offset rows on the extracted stages
    * - F2
      - The top headroom held at ss_cold only at the bias cell's own 3.2 uA: the cell testbench,
        with ideal 5 uA bias lines and vvg at 4/18 of the supply, read -12.5 mV on the g_in tail

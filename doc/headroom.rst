@@ -18,19 +18,21 @@ the bias cell, so every cell works at the bias cell's own currents and at the di
 operating points in zeroing with the nulling loop closed, in dump after zeroing, and in
 amplification at 5 mV (output near 0.7 V) in both chop states with the integrator held at its
 zeroing output. Each lists V_DS, V_DSsat, V_GS - V_T and the drain current of every transistor
-of these cells. The testbench prints three figures, which the rows of
+of these cells. The testbench prints four figures, which the rows of
 ``benches/blocks/blocks.toml`` judge:
 
-==================  =====================  ================================================
-Row                 Figure                 Reading
-==================  =====================  ================================================
-stage_headroom      headroom_mv            smallest margin of every stacked device of
-                                           pp_stage and cmfb in amplification
-switch_overdrive    switch_overdrive_mv    smallest V_GS - V_T of an input or steering
-                                           switch in the phase where it is closed
-nulling_range       null_range_mv          smallest nulling range over both signs and both
-                                           common modes (``doc/headroom/pp_stage.rst``)
-==================  =====================  ================================================
+====================  =====================  ================================================
+Row                   Figure                 Reading
+====================  =====================  ================================================
+stage_headroom        headroom_mv            smallest margin of every stacked device of
+                                             pp_stage and cmfb in amplification
+bias_output_headroom  bias_headroom_mv       smallest margin of the bias cell's output
+                                             mirrors and cascodes in amplification
+switch_overdrive      switch_overdrive_mv    smallest V_GS - V_T of an input or steering
+                                             switch in the phase where it is closed
+nulling_range         null_range_mv          smallest nulling range over both signs and both
+                                             common modes (``doc/headroom/pp_stage.rst``)
+====================  =====================  ================================================
 
 The raw offset that sets the nulling range comes from a second testbench,
 ``benches/blocks/pp_stage_raw_offset.spice``, one mismatch sample a run. Every figure on these
@@ -51,9 +53,10 @@ Results
 ===================  =======  =====  =======  ======  =============  ======
 Figure               Limit    tt     ss_cold  ff_hot  ff_low_supply  ss_hot
 ===================  =======  =====  =======  ======  =============  ======
-headroom_mv          >= 0     72.0   61.5     81.9    31.8           68.4
-switch_overdrive_mv  >= 250   517.5  319.4    709.9   462.7          418.1
-null_range_mv        >= 5.40  12.05  11.44    10.50   6.45           8.52
+headroom_mv          >= 0     72.0   61.4     81.9    31.8           68.3
+bias_headroom_mv     >= 0     90.0   61.8     120.0   25.4           82.6
+switch_overdrive_mv  >= 250   517.5  320.3    709.7   462.5          418.4
+null_range_mv        >= 5.40  12.05  11.44    10.50   6.46           8.52
 ===================  =======  =====  =======  ======  =============  ======
 
 Every row is met at the five corners. The headroom figure is set by the fold sinks
@@ -62,8 +65,9 @@ keeps 31.8 mV. The switch figure is set by the output steering switches at ss_co
 range is narrowest at ff_low_supply, where it covers 4.5 times the largest raw-offset sigma
 (5.40 mV) by a factor of 1.20.
 
-The bias cell is not covered by a row. Its tightest devices are the sink output cascodes at
-ff_low_supply, which keep 25 mV (``doc/headroom/bias.rst``). They were 31 mV short of saturation
+The bias cell's output mirrors and cascodes are judged by the row bias_output_headroom of the
+same testbench. Its tightest devices are the sink output cascodes at ff_low_supply, which keep
+25.4 mV (``doc/headroom/bias.rst``). They were 31 mV short of saturation
 before their gate shift was cut (``doc/notes/bias-sink-cascode-room.rst``).
 
 .. include:: headroom/pp_stage.rst

@@ -25,11 +25,16 @@ def test_schematic_replaces_the_extracted_stage():
     assert cells.startswith("* cells\n.subckt cmfb") and "X0 a b c d" in cells
 
 
-def test_cells_without_the_stage_fail():
-    with pytest.raises(RuntimeError):
-        cpu.schematic_cells(EXTRACTED.replace("pp_stage", "other_stage"))
+def test_cells_without_the_stage_stay_as_they_are():
+    cells = EXTRACTED.replace("pp_stage", "other_stage")
+    assert cpu.schematic_cells(cells) == cells
 
 
 def test_missing_run_fails(tmp_path):
     with pytest.raises(RuntimeError):
         cpu.main(["step", "--run", str(tmp_path), "--work", str(tmp_path / "work")])
+
+
+def test_the_cells_include_is_found_past_the_kit_includes():
+    deck = ".include /kit/corners/tt/specialized_cells.spice\n.include cells.spice\n"
+    assert cpu.INCLUDE.search(deck).group(1) == "cells.spice"

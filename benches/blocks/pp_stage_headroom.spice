@@ -83,12 +83,14 @@ set cmfb_stack = ( xcmfb.xtail_p.msky130_fd_pr__pfet_01v8 xcmfb.xtail_n.msky130_
 set null_devices = ( xnull.xbias_p.msky130_fd_pr__pfet_01v8 xnull.xtail.msky130_fd_pr__pfet_01v8 xnull.xtop_p.msky130_fd_pr__pfet_01v8 xnull.xtop_n.msky130_fd_pr__pfet_01v8 xnull.xin_p.msky130_fd_pr__pfet_01v8_lvt xnull.xin_n.msky130_fd_pr__pfet_01v8_lvt xnull.xbias_n.msky130_fd_pr__nfet_01v8 xnull.xfold_p.msky130_fd_pr__nfet_01v8 xnull.xfold_n.msky130_fd_pr__nfet_01v8 xnull.xsteer_p.msky130_fd_pr__nfet_01v8 xnull.xsteer_n.msky130_fd_pr__nfet_01v8 xnull.xcasc_p.msky130_fd_pr__nfet_01v8 xnull.xcasc_n.msky130_fd_pr__nfet_01v8 xnull.xvcas_feed.msky130_fd_pr__pfet_01v8 xnull.xvcas_diode.msky130_fd_pr__nfet_01v8 xnull.xcm_tail_a.msky130_fd_pr__pfet_01v8 xnull.xcm_tail_b.msky130_fd_pr__pfet_01v8 xnull.xcm_sense_op.msky130_fd_pr__pfet_01v8_lvt xnull.xcm_sense_ra.msky130_fd_pr__pfet_01v8_lvt xnull.xcm_sense_on.msky130_fd_pr__pfet_01v8_lvt xnull.xcm_sense_rb.msky130_fd_pr__pfet_01v8_lvt xnull.xcm_load_c.msky130_fd_pr__nfet_01v8 xnull.xcm_load_x.msky130_fd_pr__nfet_01v8 )
 set loop_devices = ( xmid.xbias_p.msky130_fd_pr__pfet_01v8 xmid.xtail.msky130_fd_pr__pfet_01v8 xmid.xin_p.msky130_fd_pr__pfet_01v8_lvt xmid.xin_n.msky130_fd_pr__pfet_01v8_lvt xmid.xbias_n.msky130_fd_pr__nfet_01v8 xmid.xfold_p.msky130_fd_pr__nfet_01v8 xmid.xfold_n.msky130_fd_pr__nfet_01v8 xmid.xcasc_p.msky130_fd_pr__nfet_01v8 xmid.xcasc_n.msky130_fd_pr__nfet_01v8 xmid.xvcas_feed.msky130_fd_pr__pfet_01v8 xmid.xvcas_diode.msky130_fd_pr__nfet_01v8 xmid.xmirror_d.msky130_fd_pr__pfet_01v8 xmid.xmirror_o.msky130_fd_pr__pfet_01v8 xout.xbias_p.msky130_fd_pr__pfet_01v8 xout.xbias_n.msky130_fd_pr__nfet_01v8 xout.xout_n.msky130_fd_pr__nfet_01v8 xout.xtail.msky130_fd_pr__nfet_01v8 xout.xsteer_in.msky130_fd_pr__nfet_01v8_lvt xout.xsteer_ref.msky130_fd_pr__nfet_01v8_lvt xout.xgate_p.msky130_fd_pr__pfet_01v8_lvt xout.xout_p.msky130_fd_pr__pfet_01v8_lvt )
 set bias_devices = ( xbias.xp1.msky130_fd_pr__pfet_01v8_lvt xbias.xp2.msky130_fd_pr__pfet_01v8_lvt xbias.xn1.msky130_fd_pr__nfet_01v8 xbias.xn2_1.msky130_fd_pr__nfet_01v8 xbias.xpcd.msky130_fd_pr__pfet_01v8_lvt xbias.xpcs.msky130_fd_pr__nfet_01v8 xbias.xncs.msky130_fd_pr__pfet_01v8_lvt xbias.xncd.msky130_fd_pr__nfet_01v8 xbias.xpr.msky130_fd_pr__pfet_01v8_lvt xbias.xprc.msky130_fd_pr__pfet_01v8_lvt xbias.xnrc.msky130_fd_pr__nfet_01v8 xbias.xnr.msky130_fd_pr__nfet_01v8 xbias.xpo_sa.msky130_fd_pr__pfet_01v8_lvt xbias.xpoc_sa.msky130_fd_pr__pfet_01v8_lvt xbias.xno_sa.msky130_fd_pr__nfet_01v8 xbias.xnoc_sa.msky130_fd_pr__nfet_01v8 xbias.xnoc_ca.msky130_fd_pr__nfet_01v8 xbias.xnoc_ia.msky130_fd_pr__nfet_01v8 xbias.xnoc_m.msky130_fd_pr__nfet_01v8 xbias.xnoc_o.msky130_fd_pr__nfet_01v8 xbias.xsu_sense.msky130_fd_pr__nfet_01v8 xbias.xsu_inject.msky130_fd_pr__nfet_01v8 )
+set bias_outputs = ( xbias.xpo_sa.msky130_fd_pr__pfet_01v8_lvt xbias.xpoc_sa.msky130_fd_pr__pfet_01v8_lvt xbias.xno_sa.msky130_fd_pr__nfet_01v8 xbias.xnoc_sa.msky130_fd_pr__nfet_01v8 xbias.xnoc_ca.msky130_fd_pr__nfet_01v8 xbias.xnoc_ia.msky130_fd_pr__nfet_01v8 xbias.xnoc_m.msky130_fd_pr__nfet_01v8 xbias.xnoc_o.msky130_fd_pr__nfet_01v8 )
 set straight_switches = ( xsi_inp_p xsi_fb_p xsi_inn_n xsi_ref_n xso_op_p xso_op_n )
 set crossed_switches = ( xsi_inp_n xsi_fb_n xsi_inn_p xsi_ref_p xso_on_p xso_on_n )
 set zeroing_switches = ( xsi_inn_n xsi_ref_n xsi_inn_p xsi_ref_p xso_nl_p xso_nl_n )
 set nodes = ( sop son xstage.fp xstage.fn xstage.ti xstage.tim xstage.tf xstage.vfr xstage.vcp vvg vcmi azp azn intp intn midp out2 out fb cmc ibn_s ibp_s ibp_c ibp_i ibp_m ibp_o )
 
 let margin_least = 10
+let bias_least = 10
 let overdrive_least = 10
 let range_least = 1e3
 * integrator gain at the edge of the nulling range, 40 dB
@@ -178,6 +180,12 @@ foreach common -0.1 0.31
       let margin = vds - vdsat
       if margin < margin_least
         let margin_least = margin
+      end
+    end
+    foreach device $bias_outputs
+      let margin = abs(@m.{$device}[vds]) - abs(@m.{$device}[vdsat])
+      if margin < bias_least
+        let bias_least = margin
       end
     end
     foreach device $stage_stack $boost_stack $cmfb_stack $null_devices $loop_devices $bias_devices
@@ -301,8 +309,9 @@ foreach common -0.1 0.31
 end
 
 let headroom_mv = margin_least * 1e3
+let bias_headroom_mv = bias_least * 1e3
 let switch_overdrive_mv = overdrive_least * 1e3
 let null_range_mv = range_least * 1e3
-print headroom_mv switch_overdrive_mv null_range_mv
+print headroom_mv bias_headroom_mv switch_overdrive_mv null_range_mv
 .endc
 .end

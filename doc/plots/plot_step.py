@@ -21,7 +21,7 @@ def main():
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True, gridspec_kw={"height_ratios": [3, 1]})
     upper.plot([moment * 1e6 for moment in time], wave["out"], linewidth=0.8)
     upper.set_ylabel("out (V)")
-    upper.set_title("10 mV step at 0 V common mode, tt, schematic", fontsize=10)
+    upper.set_title("10 mV step at 0 V common mode, tt, extracted input stages", fontsize=10)
     upper.grid(True, linewidth=0.3)
     lower.plot([moment * 1e6 for moment in time], [value * 1e3 for value in wave["source"]], linewidth=0.8, color="tab:orange")
     lower.set_ylabel("input (mV)")

@@ -19,56 +19,76 @@ synthesisable SystemVerilog that runs in every whole-circuit testbench through d
 
 ## Results
 
-Every binding transistor row of the specification but the gain error is met on the
-schematic at the three corners (tt: 1.8 V, 27 C; ss_cold: ss, 1.62 V, -40 C, resistors and capacitors high; ff_hot:
-ff, 1.98 V, 85 C, low), with 12 mismatch samples a corner for offset and CMRR. The figures
-are the worst of each row from the `signoff run signoff/yarrow.toml` that `.ci/run` made in a
-fresh clone (its `build/signoff/yarrow/report.json`), all from schematic simulations: no block
-is drawn yet. The rows of the real-number model, the timing
-generator's sign-off bench and its OpenROAD flow are not built yet. These and the gain error
-stand in `signoff/pending` with their reasons.
+Every binding transistor row of the specification is met at the three corners (tt: 1.8 V,
+27 C; ss_cold: ss, 1.62 V, -40 C, resistors and capacitors high; ff_hot: ff, 1.98 V, 85 C, low),
+with 12 mismatch samples a corner for offset and CMRR. Both ping-pong stages are simulated as
+the extraction of the drawn stage (capacitance only), and every other cell as its schematic. The
+figures are the worst of each row from the `signoff run` of both configurations that `.ci/run`
+made in a fresh clone of commit 4100ab7 with an empty HOME (rc 0, 21.2 minutes of wall time on
+8 cores). `signoff/pp_stage.toml` ended SIGNOFF PASS, and `signoff/yarrow.toml` ended SIGNOFF
+OPEN because the rows of the real-number model, the timing generator's sign-off bench and its
+OpenROAD flow are not built yet. Those rows, three planted faults and the stretch rows stand in
+`signoff/pending` with their reasons.
 
 | Row | Limit | Worst figure | At | Source |
 |---|---|---|---|---|
-| function_tt (step_v) | 0.98 to 1.02 V | 0.988 V | tt | schematic |
-| function (step_v) | 0.98 to 1.02 V | 0.985 V | ff_hot | schematic |
-| settling | at most 20 us | 12.8 us | tt | schematic |
-| offset | at most 20 uV | 12.9 uV | ss_cold, sample 8 | schematic |
-| offset_stretch | at most 5 uV (stretch) | 12.9 uV, missed in 27 of 108 readings | ss_cold, sample 8 | schematic |
-| cmrr | at least 100 dB | 116.5 dB | ff_hot, sample 12 | schematic |
-| gain_error | at most 2% | 2.42%, missed (1.77% at tt) | ff_hot, -0.1 V common mode | schematic, pending |
-| switching_transient | at most 10 mV | 0.51 mV | ss_cold | schematic |
-| supply_current | at most 500 uA | 332 uA | tt | schematic |
-| phase_margin | at least 50 deg | 87.4 deg | ff_hot, 1.62 V, 85 C | schematic |
-| loop_phase_margin | at least 50 deg | 63.2 deg | ff_hot, 1.62 V, -40 C | schematic |
-| startup | 0.9 to 1.1 | 0.99993 | ff_hot, 1.98 V, -40 C | schematic |
-| noise (white_nv) | at most 60 nV/rtHz | 52.5 nV/rtHz | ss_cold, 1.62 V, 85 C | schematic, estimated from .noise |
+| function_tt (step_v) | 0.98 to 1.02 V | 0.9997 V | tt | extracted stages |
+| function (step_v) | 0.98 to 1.02 V | 0.9989 V | ff_hot | extracted stages |
+| settling | at most 20 us | 13.1 us | tt | extracted stages |
+| offset | at most 20 uV | 11.6 uV | ss_cold, sample 12 | extracted stages |
+| offset_stretch | at most 5 uV (stretch) | 11.6 uV, missed in 15 of 108 readings | ss_cold, sample 12 | extracted stages |
+| cmrr | at least 100 dB | 137.3 dB | tt, sample 7 | extracted stages |
+| gain_error | at most 2% | 0.226% | ff_hot | extracted stages |
+| switching_transient (out - ref) | at most 10 mV | 0.36 mV | ss_cold | extracted stages |
+| supply_current | at most 500 uA | 332 uA | tt | extracted stages |
+| phase_margin | at least 50 deg | 87.9 deg | ff_hot, 1.62 V, 85 C | extracted stages |
+| loop_phase_margin | at least 50 deg | 63.8 deg | ff_hot, 1.62 V, -40 C | extracted stages |
+| startup | 0.9 to 1.1 | 0.99993 | ff_hot, 1.98 V, -40 C | schematic (bias cell) |
+| noise (white_nv) | at most 60 nV/rtHz | 54.0 nV/rtHz | ss_cold, 1.62 V, 85 C | extracted stages, estimated from .noise |
+| gain_ratio (pp_stage alone) | at most 2% | 0.230% | ff_hot, 1.98 V, 85 C | extracted stage |
+| pp_stage DRC, LVS | 0 errors, match | 0 errors, 93 devices and 24 ports match | | drawn stage |
 | model_gain_match | at most 0.3% | not built | | pending |
-| model_noise_stretch | at most 1.3 (stretch) | not built | | |
+| model_noise_stretch | at most 1.3 (stretch) | not built | | pending |
 | logic_bench, logic_reset | 0 | not a sign-off bench yet | | pending |
 | flow_slack, flow_violations | at least 0 ns, 0 | not built | | pending |
 
-The timing generator's own Icarus test (`tests/rtl/run.sh`) passes 22,716 checks with no
-failure. The step response at tt is `doc/plots/step.png`, drawn by `doc/plots/plot_step.py`
-from the step bench's waveform (`make` regenerates it).
+The drawn stage measures 29,167 um2 with 2,464 fF of extracted wiring
+(`doc/plots/pp_stage_layout.png`, drawn by `doc/plots/plot_layout.py`). The planted layout
+fault, a finger of the common-centroid array wired to the wrong pair, is caught by LVS.
+Reset must be held 40 us after the supply and bias are up, and the output is valid 40 us after
+release (`make powerup-run`, `doc/runs.rst`). The ref pin takes a short current pulse at each
+input-switch edge, at most 1.6 uA peak and 1.6 fC per edge (ff_hot; 1.1 uA and 1.2 fC at tt),
+read by the dc bench of the same run on the extracted stages (`doc/notes/ref-kick.rst`). The timing generator's own Icarus test
+(`tests/rtl/run.sh`) passes 22,716 checks with no failure. The step response at tt is
+`doc/plots/step.png`, drawn by `doc/plots/plot_step.py` from the step bench's waveform (`make`
+regenerates it).
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | builds the gm/ID tables and the d_cosim model, runs the whole circuit at the typical corner (`signoff sim` of the step and dc benches) and plots the step response to `doc/plots/step.png` |
+| `make` | checks its Python packages, builds the gm/ID tables, the d_cosim model and the stage's layout, runs the whole circuit at the typical corner (`signoff sim` of the step and dc benches) and plots the step response and the layout to `doc/plots/` |
 | `make test` | runs the unit tests, the timing generator's Icarus test, then `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending` |
 
-`make blocks` runs the cell testbenches of `benches/blocks/` one after another.
+Other targets, outside CI:
+
+| Target | What it does |
+|---|---|
+| `make blocks` | every cell testbench of `benches/blocks/` at tt |
+| `make crossings` | every cell testbench that a row of `benches/blocks/blocks.toml` uses, at the three corners and the five crossings (`doc/crossings.rst`) |
+| `make runs` | the recorded runs: 1 uV read-back, nulling-loop convergence and power-up with the least reset time (`doc/runs.rst`) |
+| `make cpu` | the CPU time of each bench alone and eight side by side, from the decks of a finished sign-off run (`doc/cpu.rst`) |
+| `make layout` | draws the ping-pong stage into `build/layout/pp_stage.gds` |
 
 ## Tools
 
 The project needs ngspice 45 with d_cosim and the Icarus link (ivlng), Icarus Verilog 13,
-Python 3 with pytest and matplotlib, the sky130A PDK under `$PDK_ROOT`, and the sign-off
-command `signoff`. `signoff` judges every figure against the specification's limits. Its last
-line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
-everything that failed is listed in `signoff/pending`. `.ci/run` installs the Python and Debian
-packages and calls `make test`.
+Python 3 with pytest, matplotlib and gdstk, the sky130A PDK under `$PDK_ROOT`, Magic, netgen
+and KLayout for the checks of the drawn stage, and the sign-off command `signoff`. `signoff`
+judges every figure against the specification's limits. Its last line is the verdict, and only
+`SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`. The layout plot uses the klayout Python module of `$PYTHON_EXE`. `.ci/run`
+installs the Python and Debian packages and calls `make test`.
 
 ## Layout of the project
 
@@ -76,8 +96,9 @@ packages and calls `make test`.
 |---|---|
 | `ip/` | one SPICE subcircuit a cell, and the top `yarrow_cfia` |
 | `rtl/` | the timing generator |
-| `benches/` | whole-circuit decks, their measurements, the d_cosim wrapper and the cell testbenches |
+| `layout/` | the gdstk script that draws the ping-pong stage |
+| `benches/` | whole-circuit decks, their measurements, the d_cosim wrapper, the recorded runs and the cell testbenches |
 | `design/` | gm/ID table deck and the device sizing |
-| `signoff/` | the specification's limits (a locked copy), the configuration and the pending list |
-| `doc/` | reference manual, design review, headroom, run times and notes of design failures |
-| `tests/` | unit tests of the measurements and sizes, and the timing generator's Icarus test |
+| `signoff/` | the specification's limits (locked copies), the configurations and the pending list |
+| `doc/` | reference manual, design review, headroom, crossings, recorded runs, run times and notes of design failures |
+| `tests/` | unit tests of the measurements, sizes and loop wiring, the planted faults, and the timing generator's Icarus test |
