@@ -12,7 +12,7 @@ all: deps tables cosim layout
 	$${PYTHON_EXE:-python3} doc/plots/plot_layout.py build/layout/pp_stage.gds doc/plots/pp_stage_layout.png
 
 deps:
-	@$(PYTHON) -c "import matplotlib, pytest, gdstk" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib pytest gdstk
+	@$(PYTHON) -c "import matplotlib, pytest, gdstk, numpy" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib pytest gdstk numpy
 
 tables: build/gmid/.done
 
@@ -93,3 +93,12 @@ convergence-run: cosim
 powerup-run: cosim
 	@mkdir -p build/runs
 	signoff sim $(RUNS) powerup --corner ss_cold -j 1 --out build/runs/powerup > build/runs/powerup.log 2>&1; status=$$?; cat build/runs/powerup.log; exit $$status
+
+# the timing generator's sign-off benches, each alone
+.PHONY: logic flow
+
+logic:
+	signoff sim $(CONFIG) logic --corner tt
+
+flow:
+	signoff sim $(CONFIG) flow --corner tt

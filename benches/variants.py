@@ -31,22 +31,23 @@ def environment(name):
 
 def deck_text(deck, condition, header, netlist):
     lines = pathlib.Path(deck).read_text().replace("$ROOT", str(ROOT)).splitlines()
-    parameters = " ".join(f"{name}={value:g}" for name, value in condition.items())
+    parameters = " ".join(f"{name}={value:.12g}" for name, value in condition.items())
     body = [lines[0], f".include {header}", f".include {netlist}", f".param {parameters}"] + lines[1:]
     return "\n".join(body) + "\n"
 
 
-def simulate(text, work):
-    """Run one deck in its own folder and return the path of the waveforms it wrote."""
+def simulate(text, work, output="wave.txt"):
+    """Run one deck in its own folder and return the path of the file it wrote."""
     work.mkdir(parents=True, exist_ok=True)
     (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     (work / "run.sp").write_text(text)
     with open(work / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
     log_text = (work / "run.log").read_text(errors="replace")
-    if result.returncode != 0 or "\nError" in log_text or "simulation interrupted" in log_text.lower():
+    # an error can share a line with the progress output, so any mention counts
+    if result.returncode != 0 or "Error" in log_text or "simulation interrupted" in log_text.lower():
         raise RuntimeError(f"{work / 'run.log'}: ngspice failed (exit {result.returncode})")
-    wave = work / "wave.txt"
+    wave = work / output
     if not wave.exists():
         raise RuntimeError(f"{wave}: not written")
     for line in log_text.splitlines():

@@ -1,0 +1,73 @@
+yarrow-sense stage a amplifying into held virtual grounds: transconductances, raw offset, output resistance
+
+.include $ROOT/model/blocks/stage_harness.spice
+.options reltol=1e-6 vntol=1e-10 abstol=1e-15 itl1=1000
+.csparam feedback_low={fb_low}
+.csparam feedback_high={fb_high}
+.csparam gate_n={held_n}
+.csparam ground_p={mid_p}
+.csparam ground_n={mid_n}
+
+* amplification, straight
+vl_in in 0 {vdd}
+vl_zr zr 0 0
+vl_ci ci 0 0
+vl_dm dm 0 0
+vl_op op 0 {vdd}
+vl_on on 0 0
+vl_nl nl 0 0
+
+.control
+set numdgt = 12
+
+* stage current at the closed-loop inputs and feedback of 1 and 9 mV
+foreach level 1 9
+  foreach feedback low high
+    alter @vhalf_p[dc] = 0.5e-3 * $level
+    alter @vhalf_n[dc] = 0.5e-3 * $level
+    alter @vfb[dc] = feedback_{$feedback}
+    op
+    set run = $curplot
+    setplot const
+    let input_{$level}_{$feedback} = {$run}.v(inp) - {$run}.v(inn)
+    let feedback_{$level}_{$feedback} = {$run}.v(fb) - {$run}.v(ref)
+    let current_{$level}_{$feedback} = {$run}.i(vmidp) - {$run}.i(vmidn)
+  end
+end
+
+* no input, no feedback, g_AZ gates equal and 1 mV apart either way, then the virtual ground 2 mV apart
+alter @vhalf_p[dc] = 0
+alter @vhalf_n[dc] = 0
+alter @vfb[dc] = 0
+alter @vazn[dc] = gate_n
+foreach step 0 1 2 3
+  if $step = 0
+    alter @vazp[dc] = gate_n
+  end
+  if $step = 1
+    alter @vazp[dc] = gate_n + 1e-3
+  end
+  if $step = 2
+    alter @vazp[dc] = gate_n - 1e-3
+  end
+  if $step = 3
+    alter @vazp[dc] = gate_n
+    alter @vmidp[dc] = ground_p + 1e-3
+    alter @vmidn[dc] = ground_n - 1e-3
+  end
+  op
+  set run = $curplot
+  setplot const
+  let gates_{$step} = {$run}.v(azp) - {$run}.v(azn)
+  let ground_{$step} = {$run}.v(midp) - {$run}.v(midn)
+  let current_{$step} = {$run}.i(vmidp) - {$run}.i(vmidn)
+end
+
+print input_1_low input_1_high input_9_low input_9_high > stage.txt
+print feedback_1_low feedback_1_high feedback_9_low feedback_9_high >> stage.txt
+print current_1_low current_1_high current_9_low current_9_high >> stage.txt
+print gates_0 gates_1 gates_2 gates_3 ground_0 ground_3 >> stage.txt
+print current_0 current_1 current_2 current_3 >> stage.txt
+rusage time
+.endc
+.end
