@@ -102,3 +102,18 @@ logic:
 
 flow:
 	signoff sim $(CONFIG) flow --corner tt
+
+# records of the real-number model outside CI, results in doc/model.rst
+MODEL_RECORDS := build/model
+MODEL_PARAMS := $(MODEL_RECORDS)/bench/spec/model/tt/params/params.txt
+
+.PHONY: model-records
+
+model-records: deps cosim layout
+	@mkdir -p $(MODEL_RECORDS)
+	signoff sim $(CONFIG) model --corner tt -j 1 --out $(MODEL_RECORDS)/bench > $(MODEL_RECORDS)/bench.log 2>&1; status=$$?; cat $(MODEL_RECORDS)/bench.log; exit $$status
+	for mode in converge transfer spectrum; do \
+	  $(PYTHON) model/run.py $$mode --params $(MODEL_PARAMS) --out $(MODEL_RECORDS) > $(MODEL_RECORDS)/$$mode.log 2>&1; status=$$?; \
+	  cat $(MODEL_RECORDS)/$$mode.log; [ $$status -eq 0 ] || exit $$status; \
+	done
+	$(PYTHON) doc/plots/plot_model.py $(MODEL_RECORDS) tt doc/plots

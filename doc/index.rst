@@ -124,10 +124,11 @@ Whole-circuit decks include ``benches/harness.spice``. It runs the timing genera
 d_cosim on Icarus (``benches/cosim/timing_cosim.sv`` keeps the clock inside the digital
 simulation), drives the phase lines through ``sky130_fd_sc_hd__buf_2`` cells on their own
 supply, feeds the inputs through 1 kOhm and loads the output with 20 pF. The operating point is
-taken in reset and reset is released at t = 0. The d_cosim outputs are given a delay longer
-than the largest time step (60 ns against 50 ns in the step and dc decks, 120 ns against 100 ns
-in the offset deck), because Icarus cannot go back in time when ngspice rejects a step that it
-has already simulated past.
+taken in reset and reset is released at t = 0. The step, offset and dc decks integrate with gear
+at a relative tolerance of 1e-3, a charge tolerance of 1e-13 C and a largest time step of
+100 ns. The d_cosim outputs are given a delay of 120 ns, longer than the largest time step,
+because Icarus cannot go back in time when ngspice rejects a step that it has already simulated
+past.
 
 .. list-table::
    :header-rows: 1
@@ -164,6 +165,18 @@ has already simulated past.
      - .noise at 10 kHz and 25 kHz of the amplification phase of each stage
      - white_nv (input-referred .noise total less every flicker generator), chop_nv (total at
        25 kHz)
+   * - model (``benches/model.py``)
+     - block runs of the cells for the model's parameters, the model in Icarus, and the
+       offset deck at 1 mV and 9 mV
+     - gain_match_pct (the model's closed-loop gain against the transistors'),
+       noise_1hz_ratio (the model's input noise at 1 Hz over its white level)
+       (``doc/model.rst``)
+   * - logic (``benches/logic.py``)
+     - the timing generator around the model, and its reset test, in Icarus
+     - failures, reset_unknowns (``doc/logic.rst``)
+   * - flow (``flow/run.py``)
+     - the stock OpenROAD flow on the timing generator for sky130hd, slow and fast corners
+     - slack_ns, violations (``doc/logic.rst``)
 
 d_cosim starts its Verilog simulation once per ngspice process, so a deck can run one analysis
 only. The offset and dc benches therefore run one process per input condition, each with the
@@ -186,12 +199,40 @@ rules, matches the layout against ``ip/pp_stage.spice`` in netgen, and holds the
 the row gain_ratio with ``benches/stage.spice``. ``signoff/pending`` lists what is not met or
 not built yet, with the reason.
 
+Each configuration plants faults that a designer could make, as patches under ``tests/faults/``
+that signoff applies to a copy of the project. Each must turn its row from met to missed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Slip
+     - Caught by
+   * - ``divider_tap_off_by_one.patch``
+     - the divider's tap one unit too high, so R2 is two units and the gain 50. The model's
+       gain follows, because its divider ratio comes from a block run: ``signoff sim
+       signoff/yarrow.toml model --corner tt`` on a patched copy gave 49.969 for the model and
+       49.981 for the transistors (input stages extracted)
+     - row function_tt (step bench, tt)
+   * - ``startup_sense_wrong_gate.patch``
+     - the start-up sense device on the pMOS diode instead of the core diode, so the injection
+       stays off
+     - row startup (the bias stays off at -40 C)
+   * - ``logic_no_break.patch``
+     - stage a's op line rises on the edge where dm falls, a handover with no break
+     - row logic_bench
+   * - ``layout_finger_wrong_pair.patch`` (``signoff/pp_stage.toml``)
+     - one finger of the common-centroid array drains into the other pair's fold node
+     - LVS
+
 The cell testbenches of ``benches/blocks/`` run through ``benches/blocks/blocks.toml``, which
 holds the cells' own design targets as rows and the crossings that the three corners leave out
 (``make blocks`` at tt, ``make crossings`` at every corner, ``doc/crossings.rst``). They
 simulate the schematic, which since the stage is drawn carries no wire load estimate for it.
 
-Further documents: ``doc/design_review.rst`` (review findings and what covers them),
+Further documents: ``doc/datasheet.rst`` (the datasheet), ``doc/model.rst`` (the
+real-number model and its records), ``doc/logic.rst`` (the timing generator's benches and
+flow), ``doc/design_review.rst`` (review findings and what covers them),
 ``doc/headroom.rst`` (stacked nodes at ss_cold and ff_hot), ``doc/cpu.rst`` (run times),
 ``doc/runs.rst`` (recorded runs outside the sign-off), ``doc/crossings.rst`` (the cell
 testbenches at the crossings), and the notes of design failures in

@@ -1,7 +1,6 @@
 """Log reading of the logic bench, and the reset test on the timing generator and a broken copy."""
 
 import pathlib
-import shutil
 import sys
 
 import pytest
@@ -61,13 +60,11 @@ def test_reset_figures():
         logic.reset_figures(RESET_LOG.replace("reset_samples = 3798", "reset_samples = 0"))
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
 def test_reset_test_passes_the_timing_generator(tmp_path):
     unknowns, mismatches = logic.reset_figures(logic.simulate("reset", logic.RESET_SOURCES, tmp_path))
     assert (unknowns, mismatches) == (0, 0)
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
 def test_reset_test_counts_a_register_without_reset(tmp_path):
     text = (ROOT / "rtl" / "timing_gen.sv").read_text()
     broken = text.replace("always_ff @(negedge clk or negedge run_n)", "always_ff @(negedge clk)")

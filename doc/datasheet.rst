@@ -1,0 +1,152 @@
+yarrow-sense datasheet
+======================
+
+yarrow-sense is a current-feedback instrumentation amplifier for the low-side battery
+current-sense channel of a power-management chip, on the SKY130 1.8 V devices. It amplifies a
+differential input of 0 to 10 mV by 100 around a 0.2 V reference, at an input common mode from
+-0.1 to 0.3 V that includes ground. Two identical input stages are auto-zeroed in ping-pong by
+slow active nulling loops, and each is chopped at 25 kHz, half the 50 kHz auto-zeroing
+frequency. Dump phases between the zeroing and amplification phases keep the switching
+transients away from the output, so an unsynchronised ADC sees a clean output. The input offset
+is at most 20 uV in every mismatch sample with no trim. The scheme follows Pertijs and Kindt,
+"A 140 dB-CMRR Current-Feedback Instrumentation Amplifier Employing Ping-Pong Auto-Zeroing and
+Chopping", Sections IV-B and V.
+
+The IP is the analog top ``yarrow_cfia`` (``ip/yarrow_cfia.spice``) and the timing generator
+``timing_gen`` (``rtl/timing_gen.sv``), which makes its 14 phase lines from a 3.2 MHz clock.
+A real-number model of the amplifier (``model/yarrow_cfia.sv``) serves for system simulation.
+
+Block diagram
+-------------
+
+::
+
+   inp,inn ─┬─► pp_stage a ──op/on──┐                         ┌──────── 20 pF
+   fb,ref  ─┤      │  ▲ nl  ▲ cmc   ├─► mid_stage ─► out_stage ─► out ─┤
+            └─► pp_stage b ──op/on──┘   (C_M2)        (C_M1)           │
+                   │  ▲           ▲                                    │
+          null_int a|b (C_AZ)   cmfb a|b          ref ◄─ gain_div ◄───┘ (fb tap)
+   bias ─► every block             timing_gen (clk 3.2 MHz, rst_n) ─► 14 phase lines
+
+Each ping-pong stage (pp_stage) holds the input chopper, the g_in and g_fb pMOS pairs, the
+nulling transconductor g_AZ and a gain-boosted folded cascode. While one stage amplifies into
+the Miller integrator (mid_stage and out_stage), the other is zeroed by its nulling integrator
+(null_int), which drives g_AZ. The divider gain_div returns 1/100 of the output to g_fb.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Cell
+     - Direction
+     - Function
+   * - vdd, vss
+     - yarrow_cfia
+     - supply
+     - 1.62 to 1.98 V analog supply and ground
+   * - inp, inn
+     - yarrow_cfia
+     - analog input
+     - sense inputs, 0 to 10 mV differential, common mode -0.1 to 0.3 V
+   * - ref
+     - yarrow_cfia
+     - analog input
+     - 0.2 V reference; the output and the divider return to it
+   * - out
+     - yarrow_cfia
+     - analog output
+     - ref + 100 (inp - inn), into 20 pF
+   * - a_in a_zr a_ci a_dm a_op a_on a_nl, b_in ... b_nl
+     - yarrow_cfia
+     - digital input
+     - the 14 phase lines, from timing_gen through buffers on the digital supply
+   * - clk
+     - timing_gen
+     - digital input
+     - 3.2 MHz clock
+   * - rst_n
+     - timing_gen
+     - digital input
+     - asynchronous reset, active low, released on a clock edge
+   * - ph[13:0]
+     - timing_gen
+     - digital output
+     - the phase lines, bit i the i-th line above (a_in is bit 0, b_nl bit 13)
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Supply
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - Differential input
+     - 0 to 10 mV, through a source of 1 kOhm a side
+   * - Input common mode
+     - -0.1 to 0.3 V
+   * - Reference
+     - 0.2 V
+   * - Load
+     - 20 pF
+   * - Clock
+     - 3.2 MHz, so the auto-zeroing frequency is 50 kHz and the chop frequency 25 kHz
+
+The corners of the sign-off are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and
+capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The stability,
+start-up and noise rows also run at 1.62 and 1.98 V, each at -40 and 85 C, at every corner.
+
+Timing
+------
+
+``timing_gen`` counts n = 0 to 63 on the clock. A line active for [s, e) falls on the rising
+edge that starts count e and rises on the falling edge half a clock later than count s starts,
+so every handover breaks before it makes by 156 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Stage a active for n in
+     - Stage b active for n in
+   * - op (ci low) or on (ci high)
+     - [0, 32)
+     - [32, 64)
+   * - in
+     - [62, 64) and [0, 32)
+     - [30, 64)
+   * - zr
+     - [32, 62)
+     - [0, 30)
+   * - dm
+     - [61, 64) and [32, 34)
+     - [29, 32) and [0, 2)
+   * - nl
+     - [34, 61)
+     - [2, 29)
+   * - ci
+     - toggles at n = 48
+     - toggles at n = 16
+
+In reset both stages are zeroing and the main loop is open. Reset must be held for at least
+40 us after the supply and the bias are up, so both nulling loops settle from a discharged
+C_AZ, and the output is valid 40 us after release. Both times come from the power-up run at
+ss_cold (``make powerup-run``, ``doc/runs.rst``), which starts from 0 V with every C_AZ
+discharged and reads 0.55 uV of offset over the first two chop periods after 40 us.
+
+Figures
+-------
+
+FIGURES
+
+Plots
+-----
+
+PLOTS

@@ -79,12 +79,16 @@ Other targets, outside CI:
 | `make runs` | the recorded runs: 1 uV read-back, nulling-loop convergence and power-up with the least reset time (`doc/runs.rst`) |
 | `make cpu` | the CPU time of each bench alone and eight side by side, from the decks of a finished sign-off run (`doc/cpu.rst`) |
 | `make layout` | draws the ping-pong stage into `build/layout/pp_stage.gds` |
+| `make logic` | the timing generator's bench around the real-number model and its reset test (`doc/logic.rst`) |
+| `make flow` | the stock OpenROAD flow on the timing generator, slow and fast corners (`doc/logic.rst`) |
+| `make model-records` | the model bench at tt, then the model's records: nulling-loop convergence, noise spectrum from 0.1 Hz to 25 kHz and transfer curve, with their plots (`doc/model.rst`, about 40 minutes) |
 
 ## Tools
 
 The project needs ngspice 45 with d_cosim and the Icarus link (ivlng), Icarus Verilog 13,
-Python 3 with pytest, matplotlib and gdstk, the sky130A PDK under `$PDK_ROOT`, Magic, netgen
-and KLayout for the checks of the drawn stage, and the sign-off command `signoff`. `signoff`
+Python 3 with pytest, numpy, matplotlib and gdstk, the sky130A PDK under `$PDK_ROOT`, Magic,
+netgen and KLayout for the checks of the drawn stage, OpenROAD-flow-scripts under `$FLOW_HOME`
+with OpenROAD and Yosys for the timing generator's flow, and the sign-off command `signoff`. `signoff`
 judges every figure against the specification's limits. Its last line is the verdict, and only
 `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`. The layout plot uses the klayout Python module of `$PYTHON_EXE`. `.ci/run`
@@ -96,9 +100,11 @@ installs the Python and Debian packages and calls `make test`.
 |---|---|
 | `ip/` | one SPICE subcircuit a cell, and the top `yarrow_cfia` |
 | `rtl/` | the timing generator |
+| `model/` | the real-number model, its run bench and measurements, and the block runs that give its parameters |
+| `flow/` | the OpenROAD flow script, configuration and constraints of the timing generator |
 | `layout/` | the gdstk script that draws the ping-pong stage |
 | `benches/` | whole-circuit decks, their measurements, the d_cosim wrapper, the recorded runs and the cell testbenches |
 | `design/` | gm/ID table deck and the device sizing |
 | `signoff/` | the specification's limits (locked copies), the configurations and the pending list |
-| `doc/` | reference manual, design review, headroom, crossings, recorded runs, run times and notes of design failures |
-| `tests/` | unit tests of the measurements, sizes and loop wiring, the planted faults, and the timing generator's Icarus test |
+| `doc/` | datasheet, reference manual, model, timing generator, design review, headroom, crossings, recorded runs, run times and notes of design failures |
+| `tests/` | unit tests of the measurements, sizes, loop wiring, model, flow reports and datasheet table, the planted faults, and the timing generator's Icarus test |
