@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/yarrow.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps tables cosim layout rtl-test unit-test test signoff blocks crossings cpu plots clean
+.PHONY: all deps tables cosim layout rtl-test unit-test test signoff blocks crossings cpu datasheet clean
 
 all: deps tables cosim layout
 	signoff sim $(CONFIG) step --corner tt
@@ -117,3 +117,11 @@ model-records: deps cosim layout
 	  cat $(MODEL_RECORDS)/$$mode.log; [ $$status -eq 0 ] || exit $$status; \
 	done
 	$(PYTHON) doc/plots/plot_model.py $(MODEL_RECORDS) tt doc/plots
+
+# datasheet table and offset plot from a finished sign-off run (make test), named by RUN
+RUN ?= the sign-off run of make test in this work tree
+
+datasheet:
+	$(PYTHON) doc/plots/plot_offset.py build/signoff/yarrow/spec/values.csv doc/plots/offset.png
+	$(PYTHON) doc/datasheet/table.py --run "$(RUN)" --out doc/datasheet/figures.rst \
+	  yarrow=build/signoff/yarrow/spec/table.md pp_stage=build/signoff/pp_stage/spec/table.md

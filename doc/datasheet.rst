@@ -144,9 +144,72 @@ discharged and reads 0.55 uV of offset over the first two chop periods after 40 
 Figures
 -------
 
-FIGURES
+Every row of the specification is listed below with its limit, its worst figure, and the
+corner, supply, temperature and mismatch sample where that figure was read. The amplifier rows
+run on transistors with both ping-pong stages simulated as the extraction of the drawn stage
+(capacitance only) and every other cell as its schematic. The sign-off labels the rows of its
+amplifier configuration "on the schematic" because the other cells have no layout, so the table
+gives the source of each figure in its own column. The noise row is an estimate from .noise of
+the amplification phase, because ngspice has no periodic noise analysis and its devices are
+silent in a transient.
+
+.. include:: datasheet/figures.rst
+
+Beside the rows, the same runs give these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source
+   * - DRC and LVS of the drawn stage
+     - DRC_LVS
+     - ``signoff/pp_stage.toml``, same run
+   * - Area of the drawn stage
+     - AREA
+     - ``signoff/pp_stage.toml``, same run
+   * - Current pulse into ref at each input-switch edge
+     - REF_KICK
+     - dc bench, same run, input stages extracted
+   * - Least reset time after supply and bias are up; time from release to a valid output
+     - 40 us; 40 us
+     - ``make powerup-run`` at ss_cold (``doc/runs.rst``), schematic
+   * - White input noise of the clocked amplifier
+     - MODEL_NOISE
+     - model, tt (``doc/model.rst``)
+   * - Closed-loop gain of the model and the transistors at tt
+     - MODEL_GAIN
+     - model bench, same run
 
 Plots
 -----
 
-PLOTS
+.. list-table::
+   :header-rows: 1
+
+   * - Plot
+     - Drawn by
+     - From
+   * - ``plots/step.png``
+     - ``doc/plots/plot_step.py``
+     - the step bench at tt of the run above
+   * - ``plots/offset.png``
+     - ``doc/plots/plot_offset.py``
+     - ``spec/values.csv`` of the run above
+   * - ``plots/model_noise.png``, ``plots/model_transfer.png``
+     - ``doc/plots/plot_model.py``
+     - ``make model-records`` (``doc/model.rst``)
+   * - ``plots/pp_stage_layout.png``
+     - ``doc/plots/plot_layout.py``
+     - ``build/layout/pp_stage.gds``
+
+.. image:: plots/step.png
+
+.. image:: plots/offset.png
+
+.. image:: plots/model_noise.png
+
+.. image:: plots/model_transfer.png
+
+.. image:: plots/pp_stage_layout.png

@@ -104,8 +104,7 @@ corners and the drawn stage, and went to a third review.
 5. C_M2b runs from the non-inverting input of mid_stage to vss.
 6. The offset and dc benches run one ngspice process per input condition, each with the same
    seed, because d_cosim runs once per process. The d_cosim outputs follow their clock edge by
-   more than the largest time step (60 ns against 50 ns, 120 ns against 100 ns in the offset
-   bench).
+   more than the largest time step (120 ns against 100 ns).
 7. The input pairs went from L = 0.25 um to 0.5 um (S1).
 8. The g_AZ degeneration went from eight res_high_po units to five, so g_AZ/g_in is near 1/35 at
    tt instead of 1/50 (S2 and F3). The nulling bandwidth rises to about 12 kHz at tt, still below
@@ -122,6 +121,12 @@ corners and the drawn stage, and went to a third review.
 12. The ping-pong stage is drawn by ``layout/pp_stage.py``, and both stages of every amplifier
     run simulate its extraction (capacitance only) in place of the schematic's estimated wire
     loads.
+13. The step and dc benches run at the offset bench's tolerance (change 11). At tt on the
+    extracted stages the step bench read 0.99967 V and 13.051 us against 0.99967 V and 13.054 us
+    at the former tolerance, and the dc bench a worst gain error of 0.0941% against 0.0942%, a
+    transient of 0.127 mV against 0.126 mV and 332.21 uA against 332.22 uA (``signoff sim``
+    of each bench at tt, against the sign-off run of commit 4100ab7). A dc run took 41 to 66 s
+    of CPU against 78 to 112 s.
 
 Findings on the changed plan
 ----------------------------
@@ -284,6 +289,32 @@ ss_cold.
      - The cost is measured on the extraction, alone and eight side by side
      - ``doc/cpu.rst`` (``make cpu``) and the wall time of ``.ci/run``
 
+Findings of the real-number model
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The noise row reads .noise of one amplification phase (worst 54.0 nV/rtHz). The model,
+       which samples and chops the stage noise as the phases do, puts the white input noise of
+       the clocked amplifier at 59.4 to 61.8 nV/rtHz at tt. The nulling loop leaves about a
+       quarter of its input a zeroing phase (bandwidth near 11 kHz), so its held sample carries
+       noise up to 25 kHz, which the chopping folds to DC, and the stage flicker (corner near
+       5.8 kHz) folds down from 25 kHz
+     - serious
+     - None in this design. The noise row of the specification is defined on .noise and met.
+       A slower nulling loop (larger C_AZ or smaller g_AZ) would lower the folded noise but
+       narrows the nulling range or adds MIM area, and is left to a later revision
+     - The model's spectrum record and noise mode (``doc/model.rst``); the datasheet states
+       both figures
+
 Minor findings
 --------------
 
@@ -306,7 +337,8 @@ Minor findings
      - ``tests/rtl/timing_gen_tb.sv``
    * - The offset bench cannot tell a settled nulling loop from a dead one
      - null_drift_mv printed; a transistor run from a 2 mV displacement shows convergence
-     - ``benches/measure.py`` prints null_drift_mv; ``make convergence-run`` (``doc/runs.rst``)
+     - ``benches/measure.py`` prints null_drift_mv; ``make convergence-run`` (``doc/runs.rst``);
+       the logic bench checks every nl window against the phase table (``doc/logic.rst``)
    * - Each stage's gain window carries about 29% of the other stage
      - Gain read in the last 3 us of each window
      - ``benches/measure.py``, ``tests/test_measure.py``

@@ -71,7 +71,7 @@ Equations
 The stage current, differential into the path that the stage steers into, in the stage's own
 frame, is::
 
-    i = gm_in (u_in + e) - gm_fb u_fb + gm_az v_az
+    i = f_in(u_in) - f_fb(u_fb) + gm_in e + gm_az v_az
 
 where ``e = vos_stage + n`` is the error of the stage after its input chopper (offset and noise
 of the stage), and ``v_az`` is the differential output of its nulling integrator. While the
@@ -79,6 +79,22 @@ stage amplifies (``in`` high, ``zr`` low) its gates see ``u_in = s (inp - inn + 
 ``u_fb = s beta (out - vref)`` with ``s = +1`` when ``ci`` is low and ``-1`` when it is high. In
 zeroing (``zr`` high) both are zero. With neither line high the gates keep the values they had
 when ``in`` fell.
+
+Each pair's current is a cubic in its gate differential, bent about its slope at zero by the
+curvature that ``model/params.py`` fits to the stage's own sweep::
+
+    f_in(x) = gm_in x (1 + quadratic_in x - cubic_in x^2) / k_in
+    f_fb(x) = gm_fb x (1 + quadratic_fb s x - cubic_fb x^2) / k_fb
+
+where ``x`` is the gate voltage after the input chopper. The even part of g_fb comes from its
+common mode, which rides on ``fb`` and is not chopped, so it follows ``s x``, the feedback before
+the chopper, and stays in the chop average. The even part of g_in, taken with its common mode
+held, changes sign with the chopper and averages away. The scale ``k`` of each pair makes its
+straight secant between the gate voltages of the closed loop at 1 and 9 mV exactly its ``gm``,
+so the secant gain over those inputs stays ``G`` below. For g_in these ends are 1 and 9 mV. For
+g_fb they are the straight balances at 1 and 9 mV, which depend on ``k_fb``, so the model settles
+both in three passes at time 0. The fitted span is -10 to 10 mV, and the polynomial is used as
+it is outside it, without the saturation of a real pair.
 
 The output paths take the stage current with a sign ``sigma``: +1 through ``op``, -1 through
 ``on``, and nothing through ``dm`` or ``nl``. With several paths closed at once (which the phase
@@ -95,6 +111,11 @@ steers, the output settles towards ``G (inp - inn + n_rest)`` plus that stage's 
     G   = gm_in / (gm_fb beta) T / (1 + T),  T = gm_fb beta z_mid
     tau = c_m2 / (gm_fb beta + 1 / z_mid)
 
+for straight pairs. With curvature the model finds the balance of each output window, where
+the sum above is zero, in three Newton steps from the output at the window's start, and
+linearizes ``f_fb`` there. The window is then exponential as before, with ``gm_fb`` replaced by
+the slope of ``f_fb`` at the balance, and ends on the exact balance.
+
 While no stage steers, the output holds, decaying only with ``z_mid c_m2``.
 
 During ``nl`` the nulling integrator of the stage takes the stage current, less the current
@@ -103,9 +124,15 @@ its finite DC transimpedance::
 
     c_az dv_az/dt = -(i - vos_int / r_out) - v_az / z_int
 
-Outside ``nl`` it holds. Each nulling phase of length ``t_nl`` therefore leaves the fraction
-``exp(-t_nl (gm_az + 1 / z_int) / c_az)`` of the offset that it finds. The loop settles where the
-stage is left with the input-referred residual offset::
+C_AZ sits between null_int's input and output, so it passes the input current straight to the
+output before the amplifier answers. The transimpedance has a zero in the right half-plane,
+``-(1 - s tau_int) / (s c_az)``, and while ``nl`` is closed the g_AZ gates see
+``v_az + tau_int i / c_az``, which falls back to ``v_az`` when ``nl`` opens. Solved for ``i``,
+this divides the integrator's whole input current by ``1 - gm_az tau_int / c_az``, so the loop's
+time constant in ``nl`` is ``c_az / gm_az - tau_int``. Outside ``nl`` the integrator holds.
+Each nulling phase of length ``t_nl`` therefore leaves about the fraction
+``exp(-t_nl / (c_az / gm_az - tau_int))`` of the offset that it finds. The loop settles where
+the stage is left with the input-referred residual offset::
 
     v_res = (vos_stage + vos_int gm_az z_int / (gm_in r_out)) / (1 + gm_az z_int)
 
@@ -147,12 +174,14 @@ Tolerance
 ``tolerance`` is the sum of the errors that a chop average keeps, each at its largest, and five
 standard deviations of the noise in a chop average::
 
-    tolerance = |G - 100| |inp - inn| + G (|vos_mid| / (gm_in r_out) + |v_res|)
+    tolerance = |B(inp - inn) - 100 (inp - inn)| + G (|vos_mid| / (gm_in r_out) + |v_res|)
               + 5 G sqrt((en_stage_white^2 + en_rest_white^2) / (2 T_chop)
                          + en_stage_flicker^2 / 2 + N ln(2) en_rest_flicker^2)
 
-The stage's flicker is taken at the chop frequency, and the unchopped flicker at the whole
-variance of its N flicker processes (30 by default). ``T_chop`` is read from stage a's ``ci``
+``B`` is the mean of the straight and the crossed balance of a stage without error, so the
+first term holds the curvature of the pairs. The stage's flicker is taken at the chop
+frequency, and the unchopped flicker at the whole variance of its N flicker processes (30 by
+default). ``T_chop`` is read from stage a's ``ci``
 line, so with noise the tolerance reads 1e30 V until ``ci`` has toggled twice (36 us after
 release). It holds once the output has settled from the last change of the input.
 
@@ -241,6 +270,21 @@ that signoff gives at one corner. Both stages use the same cell, so one set serv
      - V/rtHz
      - flicker density at 1 Hz of every other generator
      - ``amplify.spice``, .noise
+   * - quadratic_in, cubic_in
+     - 1/V, 1/V^2
+     - curvature of g_in: ``q`` and ``c`` of a least-squares fit of its current to
+       ``a + b (x + q x^2 - c x^3)`` over -10 to 10 mV in 2 mV steps, the feedback at ref
+     - ``stage.spice``
+   * - quadratic_fb, cubic_fb
+     - 1/V, 1/V^2
+     - curvature of g_fb, the same fit over -10 to 10 mV of ``fb - ref`` with ref at its closed-loop
+       value, the input at zero
+     - ``stage.spice``
+   * - tau_int
+     - s
+     - feed-forward time of null_int, ``c_az`` times the real part of its transimpedance, corrected
+       for the leak of ``z_int``
+     - ``amplify.spice``, AC at 1 kHz into stage b's integrator
 
 Options
 -------
@@ -273,16 +317,14 @@ Options
 What it leaves out
 ------------------
 
-The model is linear. The transconductances are secants over 1 to 9 mV, so the curvature of the
-pairs, which sets the transistors' integral nonlinearity, is not in it, and its transfer curve
-is a straight line to the precision of the arithmetic. It has no supply, common mode, output
-swing or slew limit, no bias or start-up, no CMFB loops, no charge injection of the input
-switches or of ``nl`` beyond what ``q_handover`` carries, and no mismatch between the two stages
-(one parameter set serves both). The noise is that of .noise in the amplification phase,
-referred to the input, so noise that the zeroing stage or the switches add only while clocked
-is not in it. The noise over the half-clock breaks is not integrated into the floating charge.
-A stage that amplifies and nulls at once (which the phase table never does) is nulled with the
-output held at its value at the start of the window.
+The curvature of the pairs is a cubic over -10 to 10 mV, and every other block is linear. It has
+no supply, common mode, output swing or slew limit, no bias or start-up, no CMFB loops, no
+charge injection of the input switches or of ``nl`` beyond what ``q_handover`` carries, and no
+mismatch between the two stages (one parameter set serves both). The noise is that of .noise in
+the amplification phase, referred to the input, so noise that the zeroing stage or the switches
+add only while clocked is not in it. The noise over the half-clock breaks is not integrated into
+the floating charge. A stage that amplifies and nulls at once (which the phase table never does)
+is nulled with the output held at its value at the start of the window.
 
 Testbench and measurements
 --------------------------
@@ -350,7 +392,7 @@ the output, fitted from the cross-density over 20 Hz to 5 kHz. The output less t
 times ``n_rest`` is what the chopped and nulled stages leave. Its mean density over 20 Hz to
 1 kHz, in Hann windows of 0.1 s with half overlap, is its part of the white level. Its part at
 1 Hz is its mean density over 4 to 10 Hz, the lowest band that Hann windows of 0.5 s resolve in
-the record (20 periodogram values, so about 22% of scatter in the density), so residual flicker
+the 1.5 s record (12 periodogram values, so about 29% of scatter in the density), so residual flicker
 of the stages shows in the figure. ``model_white_nv`` is the white level, and
 ``noise_1hz_ratio`` is the square root of the density at 1 Hz over it.
 The fitted 1/f corner of the stages' part and a plain fit of the whole output go to standard
@@ -368,7 +410,10 @@ for every segment it averages. ``spectrum_1hz_nv`` is the mean over 0.5 to 2 Hz 
 
 ``tests/test_model.py`` checks these measurements on signals with known densities, the noise
 generator's densities in short runs of its own, and the model's gain and nulling time constant
-on the round values of ``tests/cases/model_core/equations.txt``.
+on the round values of ``tests/cases/model_core/equations.txt``. With curvature put into those
+values it checks the transfer's integral nonlinearity against a balance solved by bisection,
+that the even curvature of g_fb stays in the chop average, and the time constant with
+``tau_int``.
 
 Records
 -------
@@ -377,8 +422,8 @@ The records below are from the model, not from transistors. They were made by
 ``model/run.py converge``, ``transfer`` and ``spectrum`` (seed 1) on the parameter file that the
 command bench ``model`` writes at tt (``signoff sim signoff/yarrow.toml model --corner tt``,
 1.8 V, 27 C, nominal devices), in which ``model/params.py`` simulates the extracted stage and the
-schematics of the other cells. The same bench run gave gain_match_pct = 0.0086 (model 99.939,
-transistors 99.947) and noise_1hz_ratio = 1.00. ``make model-records`` makes the records again:
+schematics of the other cells. The same bench run gave gain_match_pct = 0.0086 (model 99.9387,
+transistors 99.9473) and noise_1hz_ratio = 1.003. ``make model-records`` makes the records again:
 it runs that bench, then the three modes on its parameter file, and draws the plots with
 ``doc/plots/plot_model.py``.
 
@@ -393,14 +438,23 @@ it runs that bench, then the three modes on its parameter file, and draws the pl
      - 0.0100, 59.6 TOhm, 2.976 pF
    * - c_az, z_int, r_out
      - 15.31 pF, 969 GOhm, 1.036 GOhm
+   * - tau_int
+     - 0.517 us
    * - vos_stage, vos_mid, vos_int
      - 0.63 nV, -58.1 uV, 0.6 pV
    * - q_handover
      - 0.069 fC
+   * - quadratic_in, cubic_in
+     - -2.5e-8 /V, 23.772 /V^2
+   * - quadratic_fb, cubic_fb
+     - 1.32e-3 /V, 23.768 /V^2
    * - en_stage_white, en_stage_flicker at 1 Hz
      - 45.7 nV/rtHz, 3.48 uV/rtHz
    * - en_rest_white, en_rest_flicker at 1 Hz
      - 9.07 nV/rtHz, 0.072 nV/rtHz
+
+The cubic fits leave at most 5.0e-7 of the largest current of either sweep, which is the fifth
+order of the pairs (about 645 /V^4 in both).
 
 Convergence of the nulling loops
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -418,34 +472,49 @@ nulling phase is the end of its reset phase.
      - Model, displaced by 2 mV
      - Transistors (``make convergence-run``)
    * - reset, released at t = 0
-     - 1754 uV
+     - 1732 uV
      - 1838 uV
    * - 1st
-     - 424 uV
+     - 366 uV
      - 378 uV
    * - 2nd
-     - 102 uV
+     - 77.5 uV
      - 81 uV
    * - 3rd
-     - 24.7 uV
+     - 16.4 uV
      - 17 uV
    * - 4th
-     - 5.97 uV
+     - 3.47 uV
      - 3.7 uV
    * - 5th
-     - 1.44 uV
+     - 0.734 uV
      - 0.76 uV
    * - 6th
-     - 0.35 uV
+     - 0.155 uV
      - 0.16 uV
 
-Each zeroing phase leaves 24.2% in the model, which is ``exp(-27 t_clk gm_az / c_az)`` with
-``c_az / gm_az`` = 5.94 us over the 27 clocks of ``nl`` (26.5 closed and the floating half clock
-before it, whose charge ``nl`` takes). The transistors leave about 21% a phase, which over the
-same 27 clocks is 5.4 us, so the parameters make the nulling loop about 10% slower than the
-circuit. At tt the nominal raw offset is
-0.63 nV, so the run from zero has nearly nothing to null, and it decays at the same rate in both
-stages.
+Each zeroing phase leaves 21.2% in the model (converge_ratio = 0.2116), against about 21% in the
+transistors. The nulling phase is 26.5 clocks of closed ``nl`` after a floating half clock whose
+charge ``nl`` takes, and the loop's time constant in ``nl`` is ``c_az / gm_az - tau_int``,
+5.94 us less 0.52 us, so 5.42 us. The transistors' residuals are read at the last sample while
+``a_nl`` is still high, where the g_AZ gates still carry part of the feed-forward ``tau_int i /
+c_az`` (up to 8.7% of the residual), while the model reads the value that the integrator keeps.
+This is why the transistors' column sits 3 to 6% above the model's at the same rate. At tt the
+nominal raw offset is 0.63 nV, so the run from zero has nearly nothing to null, and it decays at
+the same rate in both stages.
+
+Without ``tau_int`` the model left 24.2% a phase, with ``c_az / gm_az`` = 5.94 us. Two block
+runs at tt, made with scratch decks that are not kept, found the cause. The AC loop gain of
+stage a's nulling loop in zeroing, with ``loops.spice`` broken at its g_AZ gates, crosses unity
+at 26.96 kHz, so 5.90 us, and the product of its magnitude and frequency is flat within 0.1% up
+to 10 kHz, which confirms ``c_az`` and ``gm_az`` at the operating point that ``nl`` sees. Its
+phase lags a further 5.8 degrees behind an integrator's at 31.6 kHz, which is 0.51 us. A
+transient of stage a with its own null_int through the phase table, the integrator displaced by
++69 and -69 mV with tight tolerances (relative tolerance 1e-5, steps of at most 20 ns), leaves
+21.25% a period, and its integrator output drops by a further 8.4% of the displacement within
+the half clock after ``nl`` opens. Both are the zero that C_AZ puts into null_int's
+transimpedance. The real part of the transimpedance in ``amplify.spice`` gives it at both AC
+points (0.5167 us at 1 kHz and at 2 kHz), so ``tau_int`` is taken from there.
 
 .. image:: plots/model_converge.png
 
@@ -453,36 +522,54 @@ Transfer curve
 ~~~~~~~~~~~~~~
 
 The transfer mode reads ``out - vref`` over [40, 120) us at 21 inputs from 0 to 10 mV at 0 V
-common mode. The best straight line has a slope of 99.9387 and an offset of 0.62 nV referred to
-the input (``vos_mid / (g_in r_out)``). The largest deviation from it is 5.6e-10 ppm of the
-10 mV full scale, that is the arithmetic, because the model is linear (see What it leaves out).
-The integral nonlinearity of the amplifier must come from a transistor run.
+common mode. The best straight line has a slope of 99.9387, and the largest deviation from it is
+3.06 ppm of the 10 mV full scale (transfer_inl_ppm), at 10 mV, in a bow that is highest near
+5 mV. Its intercept, 28 nV referred to the input, is mostly the line's fit to that bow. The
+deviation is the same over [120, 200) us, so it is static.
+
+Most of the bow is g_fb's even coefficient of 1.32e-3 /V. Its gain rises with its common mode,
+which follows fb. Over 0 to 10 mV the best line leaves a sixth of ``quadratic_fb`` times the
+10 mV full scale at the ends, 2.2 ppm. The third-order coefficients of g_in and g_fb differ by
+only 0.02%, but the loop drives g_fb with gm_in / gm_fb = 0.99939 of g_in's gate voltage, so
+about ``(cubic_in - cubic_fb (gm_in / gm_fb)^2) x^3`` of odd bend is left, which adds about
+1 ppm.
+
+Two scratch variants of ``amplify.spice`` check this on transistors at tt. They operate the
+closed loop at the same 21 inputs with stage a amplifying and both integrators held, once
+straight and once crossed (``ci`` high, the current through ``on``). The crossed loop gives
+3.10 ppm, and its deviation at every input lies within 0.05 ppm of the model's. The straight
+loop gives 3.18 ppm with the same bow, and its secant over 1 and 9 mV is 0.2 ppm from the
+crossed one. An even term that the chopper removed would put 26 ppm between them, so the even
+part of g_fb is taken on the feedback before the chopper. The model's figure is not compared
+with a run of the whole amplifier, where the offset bench's deck at 21 inputs would take about
+28 minutes of CPU and 3.06 ppm is 31 nV at the input.
 
 .. image:: plots/model_transfer.png
 
 Input noise spectrum
 ~~~~~~~~~~~~~~~~~~~~
 
-The spectrum mode ran two records of 20 s and one of 1 s with noise, about 63 minutes of CPU
-in 32 minutes on two cores. The density is flat from 0.2 Hz to 22 kHz within the scatter of
-the estimate. It reads 60.3 nV/rtHz between 0.5 and 2 Hz (92 averages, so about 10% in
-density at one standard deviation) and 59.4 nV/rtHz between 100 Hz and 1 kHz. The chopping
+The spectrum mode ran two records of 20 s and one of 1 s with noise, about 67 minutes of CPU
+in 34 minutes on two cores. The density is flat from 0.2 Hz to 22 kHz within the scatter of
+the estimate. It reads 61.5 nV/rtHz between 0.5 and 2 Hz (92 averages, so about 10% in
+density at one standard deviation) and 60.6 nV/rtHz between 100 Hz and 1 kHz. The chopping
 leaves no 1/f noise of the stage, and the unchopped generators have a flicker density of only
 0.072 nV/rtHz at 1 Hz, so the density at 1 Hz is the white level. The noise mode on the same
-parameters (1.5 s) gives noise_1hz_ratio = 1.00 and model_white_nv = 61.8, 60.6 and 59.4
-nV/rtHz with seeds 1, 2 and 3.
+parameters (1.5 s) gives noise_1hz_ratio = 1.003, 0.797 and 1.166 and model_white_nv = 62.8,
+61.7 and 60.5 nV/rtHz with seeds 1, 2 and 3. The ratio scatters by about 15% from seed to
+seed, because its density at 1 Hz is the mean of only 12 periodogram values.
 
 The white level is well above the thermal density of 46.6 nV/rtHz that .noise gives for the
 amplification phase, which the dashed line shows. Two effects of the clocked stage add to it.
 The nulling loop samples the stage's noise during ``nl`` and subtracts the sample while the
-stage amplifies. Each zeroing phase leaves only 24% of what it finds, so the sample changes
+stage amplifies. Each zeroing phase leaves only 21% of what it finds, so the sample changes
 nearly as fast as the 50 kHz auto-zeroing allows and its density reaches up to 25 kHz, where the
 chopping folds it back to DC. Pertijs and Kindt, "A 140 dB-CMRR Current-Feedback
 Instrumentation Amplifier Employing Ping-Pong Auto-Zeroing and Chopping", Section IV-B, keep
-the nulling bandwidth well below f_AZ / 2 for this reason, while here it is about 11 kHz. The
+the nulling bandwidth well below f_AZ / 2 for this reason, while here it is about 12 kHz. The
 stage's flicker, whose corner lies near 5.8 kHz at tt, is folded down from 25 kHz and its odd
 harmonics as well. Neither effect is in the noise bench, which reads .noise of one phase.
-
-.. image:: plots/model_noise.png
+The faster nulling loop with ``tau_int`` raised the white level by about 2% (the noise mode
+gave 61.8, 60.6 and 59.4 nV/rtHz without it).
 
 .. image:: plots/model_noise.png

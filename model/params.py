@@ -19,11 +19,13 @@ LOW, HIGH = 1e-3, 9e-3
 MID_HZ = 1e3
 WHITE_HZ = 1e4
 FLICKER_HZ = 1.0
+SWEEP_POINTS = 11
 
 NAMES = [
     "gm_in", "gm_fb", "gm_az", "r_out", "vos_stage", "beta", "c_m2", "z_mid", "vos_mid",
     "c_az", "z_int", "vos_int", "q_handover",
     "en_stage_white", "en_stage_flicker", "en_rest_white", "en_rest_flicker",
+    "quadratic_in", "cubic_in", "quadratic_fb", "cubic_fb", "tau_int",
 ]
 
 
@@ -182,6 +184,49 @@ def admittance(frequencies, real, imaginary, frequency):
     return 1 / value
 
 
+def curvature(inputs, currents):
+    """Second- and third-order coefficients of a pair's current relative to its slope at
+    zero, from a least-squares cubic over the sweep, and the largest residual of the fit
+    relative to the largest current."""
+    if len(inputs) < 6 or len(set(inputs)) != len(inputs):
+        raise ParameterError(f"curvature: {len(inputs)} distinct sweep points, at least 6 needed")
+    basis = [[x ** power for power in range(4)] for x in inputs]
+    normal = [[sum(row[i] * row[j] for row in basis) for j in range(4)] for i in range(4)]
+    right = [sum(row[i] * y for row, y in zip(basis, currents)) for i in range(4)]
+    coefficients = solve(normal, right)
+    if coefficients[1] == 0 or not math.isfinite(coefficients[1]):
+        raise ParameterError("curvature: the pair has no slope")
+    residual = max(abs(y - sum(c * row[i] for i, c in enumerate(coefficients))) for row, y in zip(basis, currents))
+    return coefficients[2] / coefficients[1], -coefficients[3] / coefficients[1], residual / max(map(abs, currents))
+
+
+def solve(matrix, right):
+    """Gaussian elimination with partial pivoting, scaled per column for the powers of mV."""
+    size = len(right)
+    scale = [max(abs(matrix[i][j]) for i in range(size)) or 1.0 for j in range(size)]
+    rows = [[matrix[i][j] / scale[j] for j in range(size)] + [right[i]] for i in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if rows[pivot][column] == 0:
+            raise ParameterError("curvature: singular fit")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(column + 1, size):
+            factor = rows[row][column] / rows[column][column]
+            rows[row] = [a - factor * b for a, b in zip(rows[row], rows[column])]
+    result = [0.0] * size
+    for row in reversed(range(size)):
+        result[row] = (rows[row][size] - sum(rows[row][j] * result[j] for j in range(row + 1, size))) / rows[row][row]
+    return [value / scale[index] for index, value in enumerate(result)]
+
+
+def feedforward(integrator, leak, frequency):
+    """Time constant of the zero in null_int's transimpedance -1 / (leak + s c_az) + tau / c_az,
+    which C_AZ makes by passing the input current to the output before the amplifier answers."""
+    omega_c = -integrator.imag
+    capacitance = omega_c / (2 * math.pi * frequency)
+    return ((1 / integrator).real + leak / (leak ** 2 + omega_c ** 2)) * capacitance
+
+
 def closed_loop(amplify):
     """Closed-loop values from amplify.txt that the stage runs start from."""
     names = ["held_p", "held_n", "int_p", "int_n", "ref_0", "fb_1", "fb_9", "top_1", "top_9",
@@ -199,6 +244,11 @@ def parameters(amplify, stage, raw, charge):
     gates = [scalar(stage, f"gates_{step}", where) for step in range(4)]
     grounds = [scalar(stage, f"ground_{step}", where) for step in (0, 3)]
     steps = [scalar(stage, f"current_{step}", where) for step in range(4)]
+    sweeps = {kind: ([scalar(stage, f"sweep_{kind}_{index}", where) for index in range(SWEEP_POINTS)],
+                     [scalar(stage, f"sweep_{kind}_current_{index}", where) for index in range(SWEEP_POINTS)])
+              for kind in ("input", "feedback")}
+    quadratic_in, cubic_in, residual_in = curvature(*sweeps["input"])
+    quadratic_fb, cubic_fb, residual_fb = curvature(*sweeps["feedback"])
 
     # secants over the corners of the input and feedback ranges, each averaged over the other input
     gm_in = sum((currents[f"9_{level}"] - currents[f"1_{level}"]) / (inputs[f"9_{level}"] - inputs[f"1_{level}"])
@@ -238,12 +288,18 @@ def parameters(amplify, stage, raw, charge):
         "en_stage_flicker": positive(flicker["stage", "flicker"], "en_stage_flicker"),
         "en_rest_white": positive(white["rest", "thermal"], "en_rest_white"),
         "en_rest_flicker": positive(flicker["rest", "flicker"], "en_rest_flicker"),
+        "quadratic_in": finite(quadratic_in, "quadratic_in"),
+        "cubic_in": finite(cubic_in, "cubic_in"),
+        "quadratic_fb": finite(quadratic_fb, "quadratic_fb"),
+        "cubic_fb": finite(cubic_fb, "cubic_fb"),
+        "tau_int": finite(feedforward(integrator, abs(integrator_dc), MID_HZ), "tau_int"),
     }
     checks = {
         "closed-loop gain of the operating points": (loop["top_9"] - loop["top_1"]) / (HIGH - LOW),
         "gm_in / (gm_fb beta)": gm_in / (gm_fb * beta),
         "flicker of the stage at 10 kHz, V/rtHz": white["stage", "flicker"],
         "flicker of the rest at 10 kHz, V/rtHz": white["rest", "flicker"],
+        "largest residual of the cubic fits of g_in and g_fb, of the largest current": max(residual_in, residual_fb),
     }
     return values, checks
 

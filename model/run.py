@@ -30,7 +30,8 @@ CONVERGE_RUN_US = 200.0
 CONVERGE_DISPLACE_UV = 2000.0
 PARAMETERS = ("gm_in", "gm_fb", "gm_az", "r_out", "vos_stage", "beta", "c_m2", "z_mid", "vos_mid",
               "c_az", "z_int", "vos_int", "q_handover", "en_stage_white", "en_stage_flicker",
-              "en_rest_white", "en_rest_flicker")
+              "en_rest_white", "en_rest_flicker", "quadratic_in", "cubic_in", "quadratic_fb", "cubic_fb",
+              "tau_int")
 
 
 class ModelError(Exception):

@@ -150,17 +150,24 @@ module yarrow_cfia (
   localparam real HIGHEST_CORNER_HZ = 1.0e6;
   localparam real COVERAGE = 5.0;
 
+  // secant ends of the transconductances, and the Newton steps of each balance
+  localparam real SECANT_LOW = 1.0e-3;
+  localparam real SECANT_HIGH = 9.0e-3;
+  localparam int NEWTON_STEPS = 3;
+
   // parameters
-  localparam int COUNT = 17;
+  localparam int COUNT = 22;
   string names [COUNT] = '{"gm_in", "gm_fb", "gm_az", "r_out", "vos_stage", "beta", "c_m2",
                            "z_mid", "vos_mid", "c_az", "z_int", "vos_int", "q_handover",
                            "en_stage_white", "en_stage_flicker", "en_rest_white",
-                           "en_rest_flicker"};
+                           "en_rest_flicker", "quadratic_in", "cubic_in", "quadratic_fb",
+                           "cubic_fb", "tau_int"};
   real values [COUNT];
   bit  seen [COUNT];
 
   real gm_in, gm_fb, gm_az, r_out, vos_stage, beta, c_m2, z_mid, vos_mid, c_az, z_int;
   real vos_int, q_handover, en_stage_white, en_stage_flicker, en_rest_white, en_rest_flicker;
+  real quadratic_in, cubic_in, quadratic_fb, cubic_fb, tau_int;
 
   // run options
   integer seed = 1;
@@ -180,6 +187,8 @@ module yarrow_cfia (
   real settled_az;
   real settled_residual;
   real chop_half_ns;
+  real scale_in;
+  real scale_fb;
 
   // state
   bit         ready = 1'b0;
@@ -188,6 +197,7 @@ module yarrow_cfia (
   real        v_az [2];
   real        held_in [2];
   real        held_fb [2];
+  real        held_sign [2];
   real        floating [2];
   real        stage_start_ns [2];
   real        output_start_ns;
@@ -207,6 +217,40 @@ module yarrow_cfia (
   real        residual [2];
   int         nulled_stage;
   event       nulled;
+
+  // pair currents in the stage's own frame for the gate voltage x after the chopper with sign
+  // s, each scaled so that its straight secant between the ends that the closed loop gives it
+  // at 1 and 9 mV is its gm. g_fb's even part comes from its common mode, which rides on fb
+  // before the chopper, so it follows s x and stays in the chop average.
+  function real pair_in(input real x);
+    return gm_in * x * (1.0 + quadratic_in * x - cubic_in * x * x) / scale_in;
+  endfunction
+
+  function real pair_fb(input real x, input real s);
+    return gm_fb * x * (1.0 + quadratic_fb * s * x - cubic_fb * x * x) / scale_fb;
+  endfunction
+
+  // d pair_fb / d (s x)
+  function real slope_fb(input real x, input real s);
+    return gm_fb * (s + 2.0 * quadratic_fb * x - 3.0 * s * cubic_fb * x * x) / scale_fb;
+  endfunction
+
+  function real secant(input real quadratic, input real cubic, input real low, input real high);
+    return 1.0 + quadratic * (low + high) - cubic * (low * low + low * high + high * high);
+  endfunction
+
+  // output of one stage amplifying alone with sign s and no error, where the pairs balance
+  // against the leak of z_mid
+  function real balance(input real input_v, input real s);
+    real point, current, slope;
+    point = gm_in / (gm_fb * beta) * input_v;
+    for (int n = 0; n < NEWTON_STEPS + 1; n++) begin
+      current = s * (pair_in(s * input_v) - pair_fb(s * beta * point, s)) - point / z_mid;
+      slope = -s * beta * slope_fb(s * beta * point, s) - 1.0 / z_mid;
+      point -= current / slope;
+    end
+    return point;
+  endfunction
 
   function real phi1(input real x);
     if (x > -1.0e-4 && x < 1.0e-4) return 1.0 - x / 2.0 + x * x / 6.0;
@@ -273,8 +317,9 @@ module yarrow_cfia (
                               input real output_v);
     real gates;
     if (lines[k][ZR])     gates = 0.0;
-    else if (lines[k][IN]) gates = sign_of[lines[k]] * (gm_in * input_v - gm_fb * beta * output_v);
-    else                  gates = gm_in * held_in[k] - gm_fb * held_fb[k];
+    else if (lines[k][IN]) gates = pair_in(sign_of[lines[k]] * input_v)
+                                 - pair_fb(sign_of[lines[k]] * beta * output_v, sign_of[lines[k]]);
+    else                  gates = pair_in(held_in[k]) - pair_fb(held_fb[k], held_sign[k]);
     return gates + gm_in * error + gm_az * v_az[k];
   endfunction
 
@@ -332,9 +377,16 @@ module yarrow_cfia (
     en_stage_flicker = values[14];
     en_rest_white = values[15];
     en_rest_flicker = values[16];
+    quadratic_in = values[17];
+    cubic_in = values[18];
+    quadratic_fb = values[19];
+    cubic_fb = values[20];
+    tau_int = values[21];
     if (gm_in <= 0.0 || gm_fb <= 0.0 || gm_az <= 0.0 || r_out <= 0.0 || beta <= 0.0 ||
         c_m2 <= 0.0 || z_mid <= 0.0 || c_az <= 0.0 || z_int <= 0.0)
       $fatal(1, "yarrow_cfia: %s has a transconductance, resistance or capacitance not above zero", path);
+    if (tau_int * gm_az >= c_az)
+      $fatal(1, "yarrow_cfia: %s has tau_int %g s, not below c_az / gm_az", path, tau_int);
     if (en_stage_white < 0.0 || en_stage_flicker < 0.0 || en_rest_white < 0.0 || en_rest_flicker < 0.0)
       $fatal(1, "yarrow_cfia: %s has a negative noise density", path);
   endtask
@@ -342,7 +394,7 @@ module yarrow_cfia (
   // bound on |chop-averaged out - vref - 100 vin| once settled
   task update_tolerance();
     real variance;
-    tolerance = magnitude(gain - NOMINAL_GAIN) * magnitude(vin)
+    tolerance = magnitude((balance(vin, 1.0) + balance(vin, -1.0)) / 2.0 - NOMINAL_GAIN * vin)
               + gain * (magnitude(vos_mid) / (gm_in * r_out) + magnitude(settled_residual));
     if (noisy) begin
       // white and flicker over one chop period; the stage flicker is taken at the chop
@@ -367,7 +419,7 @@ module yarrow_cfia (
     bit   changed [2];
     bit   stage_ends [2];
     real  now_ns, length, error [2], rest, drive, rate, x, previous_v;
-    real  integrator_rate, integrator_drive;
+    real  integrator_rate, integrator_drive, point, current, slope, lead;
     if (!ready) return;
     retune = 1'b0;
     now_ns = $realtime;
@@ -407,18 +459,28 @@ module yarrow_cfia (
     if (output_ends) begin
       length = (now_ns - output_start_ns) * 1.0e-9;
       rest = 0.0;
-      drive = 0.0;
-      rate = 1.0 / (z_mid * c_m2);
       if (noisy && (steer_of[lines[0]] != 0.0 || steer_of[lines[1]] != 0.0))
         noise_rest.draw(output_start_ns, now_ns, seed, rest);
-      for (int k = 0; k < 2; k++)
-        if (steer_of[lines[k]] != 0.0) begin
-          // the unchopped generators add to the input and vos_mid sits after the output
-          // chopper, while the stage's own error is chopped
-          drive += (steer_of[lines[k]] * stage_current(k, vin + rest, error[k], 0.0)
-                    - share_of[lines[k]] * vos_mid / r_out) / c_m2;
-          if (amp_of[lines[k]]) rate += steer_of[lines[k]] * sign_of[lines[k]] * gm_fb * beta / c_m2;
-        end
+
+      // the pairs linearized at the window's balance, so the window stays exponential and
+      // ends on the exact balance
+      point = v;
+      for (int n = 0; n <= NEWTON_STEPS; n++) begin
+        current = -point / z_mid;
+        slope = -1.0 / z_mid;
+        for (int k = 0; k < 2; k++)
+          if (steer_of[lines[k]] != 0.0) begin
+            // the unchopped generators add to the input and vos_mid sits after the output
+            // chopper, while the stage's own error is chopped
+            current += steer_of[lines[k]] * stage_current(k, vin + rest, error[k], point)
+                     - share_of[lines[k]] * vos_mid / r_out;
+            if (amp_of[lines[k]])
+              slope -= steer_of[lines[k]] * beta * slope_fb(sign_of[lines[k]] * beta * point, sign_of[lines[k]]);
+          end
+        if (n < NEWTON_STEPS) point -= current / slope;
+      end
+      rate = -slope / c_m2;
+      drive = (current - slope * point) / c_m2;
       x = rate * length;
       window_start_ns = output_start_ns;
       window_end_ns = now_ns;
@@ -434,11 +496,14 @@ module yarrow_cfia (
       if (!stage_ends[k]) continue;
       length = (now_ns - stage_start_ns[k]) * 1.0e-9;
 
-      // nulling integrator: c_az dv_az/dt = -share (i - vos_int / r_out) - v_az / z_int
+      // nulling integrator: c_az dv_az/dt = -share (i - vos_int / r_out) - v_az / z_int, where
+      // the g_AZ gates see v_az + tau_int share i / c_az while nl is closed, because C_AZ passes
+      // the current to the output before null_int answers; v_az is what they keep after nl
       if (lines[k][NL]) begin
-        integrator_rate = (share_of[lines[k]] * gm_az + 1.0 / z_int) / c_az;
+        lead = 1.0 - share_of[lines[k]] * gm_az * tau_int / c_az;
+        integrator_rate = (share_of[lines[k]] * gm_az / lead + 1.0 / z_int) / c_az;
         integrator_drive = -share_of[lines[k]] *
-                           (stage_current(k, vin, error[k], previous_v) - gm_az * v_az[k] - vos_int / r_out) / c_az;
+                           (stage_current(k, vin, error[k], previous_v) - gm_az * v_az[k] - vos_int / r_out) / (lead * c_az);
         x = integrator_rate * length;
         v_az[k] = v_az[k] * $exp(-x) + integrator_drive * length * phi1(x);
       end
@@ -455,6 +520,7 @@ module yarrow_cfia (
       if (amp_of[lines[k]] && !next[k][IN] && !next[k][ZR]) begin
         held_in[k] = sign_of[lines[k]] * vin;
         held_fb[k] = sign_of[lines[k]] * beta * v;
+        held_sign[k] = sign_of[lines[k]];
       end
       if (!open_of[next[k]] && floating[k] != 0.0) begin
         v += steer_of[next[k]] * floating[k] / c_m2;
@@ -501,8 +567,17 @@ module yarrow_cfia (
     loop_gain = gm_fb * beta * z_mid;
     gain = gm_in / (gm_fb * beta) * loop_gain / (1.0 + loop_gain);
 
+    // g_fb's secant ends are the straight balances at 1 and 9 mV, which depend on its own
+    // scale, so a few passes settle both
+    scale_in = secant(quadratic_in, cubic_in, SECANT_LOW, SECANT_HIGH);
+    scale_fb = secant(quadratic_fb, cubic_fb, beta * gain * SECANT_LOW, beta * gain * SECANT_HIGH);
+    for (int n = 0; n < NEWTON_STEPS; n++)
+      scale_fb = secant(quadratic_fb, cubic_fb, beta * balance(SECANT_LOW, 1.0), beta * balance(SECANT_HIGH, 1.0));
+    if (!(scale_in > 0.0 && scale_fb > 0.0))
+      $fatal(1, "yarrow_cfia: the pair curvature turns the secant over 1 to 9 mV round");
+
     // nulled state: the loop leaves the stage current that z_int and vos_int allow
-    settled_az = -(gm_in * vos_stage - vos_int / r_out) / (gm_az + 1.0 / z_int);
+    settled_az = -(gm_in * vos_stage - vos_int / r_out) / (gm_az + (1.0 - gm_az * tau_int / c_az) / z_int);
     settled_residual = vos_stage + gm_az * settled_az / gm_in;
 
     noise_a.setup(en_stage_white ** 2, en_stage_flicker ** 2, lowest_hz, highest_hz, $realtime, seed);
@@ -514,6 +589,7 @@ module yarrow_cfia (
       v_az[k] = az_start ? 0.0 : settled_az;
       held_in[k] = 0.0;
       held_fb[k] = 0.0;
+      held_sign[k] = 1.0;
       floating[k] = 0.0;
       stage_start_ns[k] = $realtime;
       residual[k] = vos_stage + gm_az * v_az[k] / gm_in;

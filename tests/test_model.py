@@ -174,17 +174,21 @@ def test_model_gain_is_gm_in_over_gm_fb_beta(image, tmp_path):
     assert low == pytest.approx(0.10025, rel=1e-6)
 
 
-def test_nulling_loop_decays_with_c_az_over_gm_az_over_the_nl_duty(image, tmp_path):
+@pytest.mark.parametrize("tau_int", [0.0, 1.0e-6])
+def test_nulling_loop_decays_with_c_az_over_gm_az_over_the_nl_duty(image, tmp_path, tau_int):
+    params = tmp_path / "params.txt"
+    params.write_text((CASES / "equations.txt").read_text().replace("tau_int 0.0", f"tau_int {tau_int}"))
     events = tmp_path / "events.txt"
-    run.simulate(image, CASES / "equations.txt", tmp_path / "converge.txt", run_us=120, sample_us=1, noise=0,
+    run.simulate(image, params, tmp_path / "converge.txt", run_us=120, sample_us=1, noise=0,
                  az_start=1, events=events)
     rows = [line.split() for line in events.read_text().splitlines() if not line.startswith("#")]
     left = [float(row[2]) - float(row[3]) for row in rows if row[1] == "0" and float(row[0]) > 1e-6]
     ratios = [after / before for before, after in zip(left, left[1:])]
-    # nl holds for 27 of the 64 clocks of each 20 us period, including the half clock
-    # whose floating charge it takes at its start
+    # nl holds for 26.5 of the 64 clocks of each 20 us period, after a half clock whose
+    # floating charge it takes at its start; while nl is closed the feed-forward of C_AZ
+    # shortens the time constant c_az / gm_az by tau_int
     tau = 1.5e-11 / 3.0e-6
-    expected = math.exp(-27 * 312.5e-9 / tau)
+    expected = math.exp(-0.5 * 312.5e-9 / tau - 26.5 * 312.5e-9 / (tau - tau_int))
     for ratio in ratios[:4]:
         assert ratio == pytest.approx(expected, rel=2e-3)
 
@@ -193,7 +197,8 @@ def test_model_stops_on_a_missing_or_garbled_parameter(image, tmp_path):
     text = (CASES / "equations.txt").read_text()
     for name, content in (("missing", text.replace("c_az 1.5e-11\n", "")),
                           ("garbled", text.replace("c_az 1.5e-11", "c_az 1.5e-11 F")),
-                          ("infinite", text.replace("c_az 1.5e-11", "c_az 1e999"))):
+                          ("infinite", text.replace("c_az 1.5e-11", "c_az 1e999")),
+                          ("feedforward", text.replace("tau_int 0.0", "tau_int 5e-6"))):
         (tmp_path / f"{name}.txt").write_text(content)
         with pytest.raises(run.ModelError):
             run.simulate(image, tmp_path / f"{name}.txt", tmp_path / f"{name}_run.txt", run_us=10, sample_us=1)
@@ -252,3 +257,72 @@ def test_noise_estimate_sees_flicker_left_in_the_stages():
     expected = 1.6e-15 + 1.6e-14 * np.mean(1 / np.arange(4.0, 10.5, 2.0))
     assert result["stage_low"] == pytest.approx(expected, rel=0.35)
     assert math.sqrt(result["at_1hz"] / result["white"]) > 1.25
+
+
+# curvature of the pairs
+
+def curved(tmp_path, **values):
+    text = (CASES / "equations.txt").read_text()
+    for name, value in values.items():
+        text = text.replace(f"{name} 0.0\n", f"{name} {value}\n")
+    path = tmp_path / "curved.txt"
+    path.write_text(text)
+    return path
+
+
+def static_transfer(inputs, cubic_in, cubic_fb, quadratic_fb=0.0, signs=(1.0, -1.0)):
+    """Balance gm_in f_in(s x) = s gm_fb f_fb(u) of equations.txt, where g_fb's even part
+    follows the feedback before the chopper, averaged over the chopper signs, solved by
+    bisection and independent of the model's own steps."""
+    gm_in, gm_fb, beta = 1.0e-4, 0.9975062344e-4, 0.01
+    ends = (1e-3, 9e-3)
+
+    def bend(x, quadratic, cubic):
+        return x + quadratic * x * x - cubic * x ** 3
+
+    def scale(quadratic, cubic, low, high):
+        return (bend(high, quadratic, cubic) - bend(low, quadratic, cubic)) / (high - low)
+
+    def solve(x, sign, scale_fb):
+        target = sign * gm_in * bend(sign * x, 0.0, cubic_in) / scale(0.0, cubic_in, *ends)
+        low, high = -0.1, 0.1
+        for _ in range(200):
+            middle = (low + high) / 2
+            if gm_fb * bend(middle, quadratic_fb, cubic_fb) / scale_fb > target:
+                high = middle
+            else:
+                low = middle
+        return (low + high) / 2 / beta
+
+    scale_fb = 1.0
+    for _ in range(6):
+        scale_fb = scale(quadratic_fb, cubic_fb, *(beta * solve(x, 1.0, scale_fb) for x in ends))
+    return np.array([np.mean([solve(x, sign, scale_fb) for sign in signs]) for x in inputs])
+
+
+def inl_ppm(inputs, outputs):
+    slope, intercept = np.polyfit(inputs, outputs, 1)
+    return np.max(np.abs(outputs - slope * inputs - intercept)) / (slope * inputs[-1]) * 1e6
+
+
+def test_cubic_curvature_gives_the_balance_inl(image, tmp_path):
+    params = curved(tmp_path, cubic_in=30.0, cubic_fb=20.0)
+    inputs = np.linspace(0.0, 10e-3, 21)
+    outputs = np.array([model_mean(image, tmp_path, params, vdiff)[0] for vdiff in inputs])
+    expected = inl_ppm(inputs, static_transfer(inputs, 30.0, 20.0))
+    # x^3 against its best line over the range leaves about 0.3 of (c_in - c_fb) x^2
+    assert 250 < expected < 350
+    assert inl_ppm(inputs, outputs) == pytest.approx(expected, rel=0.01)
+    # the secant over 1 and 9 mV stays gm_in / (gm_fb beta)
+    assert (outputs[18] - outputs[2]) / 8e-3 == pytest.approx(100.25, rel=1e-6)
+
+
+def test_even_curvature_of_g_fb_stays_through_the_chopper(image, tmp_path):
+    # it comes from g_fb's common mode, which rides on fb on both sides of the chopper
+    params = curved(tmp_path, quadratic_fb=0.05)
+    inputs = np.linspace(0.0, 10e-3, 11)
+    outputs = np.array([model_mean(image, tmp_path, params, vdiff)[0] for vdiff in inputs])
+    expected = inl_ppm(inputs, static_transfer(inputs, 0.0, 0.0, 0.05, signs=(1.0,)))
+    assert expected > 50
+    assert inl_ppm(inputs, outputs) == pytest.approx(expected, rel=0.01)
+    assert (outputs[9] - outputs[1]) / 8e-3 == pytest.approx(100.25, rel=1e-6)

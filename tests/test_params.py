@@ -150,7 +150,8 @@ def test_handover_charge_beyond_steady_current(tmp_path):
 
 # parameters from the block outputs
 
-def block_outputs(gm_in=90e-6, gm_fb=88e-6, beta=0.01, gm_az=2.5e-6, r_out=1e9, c_m2=3e-12, c_az=15e-12):
+def block_outputs(gm_in=90e-6, gm_fb=88e-6, beta=0.01, gm_az=2.5e-6, r_out=1e9, c_m2=3e-12, c_az=15e-12,
+                  tau_int=0.5e-6):
     fb = {level: gm_in * level * 1e-3 / gm_fb for level in (1, 9)}
     amplify = {
         "held_p": [0.49], "held_n": [0.49], "int_p": [0.46], "int_n": [0.46], "ref_0": [0.2],
@@ -160,7 +161,7 @@ def block_outputs(gm_in=90e-6, gm_fb=88e-6, beta=0.01, gm_az=2.5e-6, r_out=1e9, 
     }
     omega = 2 * math.pi * 1e3
     mid = 1 / complex(gm_fb * beta, omega * c_m2)
-    integrator = -1 / complex(1e-12, omega * c_az)
+    integrator = -1 / complex(1e-12, omega * c_az) + tau_int / c_az
     integrator_dc = -1 / complex(1e-12, 2 * math.pi * 1e-6 * c_az)
     amplify["ac_frequency"] = [1e-6, 1e3, 2e3]
     amplify["mid_re"] = [1 / (gm_fb * beta), mid.real, mid.real]
@@ -174,6 +175,13 @@ def block_outputs(gm_in=90e-6, gm_fb=88e-6, beta=0.01, gm_az=2.5e-6, r_out=1e9, 
             stage[f"input_{level}_{name}"] = [level * 1e-3]
             stage[f"feedback_{level}_{name}"] = [feedback]
             stage[f"current_{level}_{name}"] = [gm_in * level * 1e-3 - gm_fb * feedback]
+    # pairs bent by x + q x^2 - c x^3 about their slope at zero
+    for index in range(params.SWEEP_POINTS):
+        x = 1e-3 * (2 * index - 10)
+        stage[f"sweep_input_{index}"] = [x]
+        stage[f"sweep_input_current_{index}"] = [gm_in * (x + 2e-8 * x * x - 20.0 * x ** 3)]
+        stage[f"sweep_feedback_{index}"] = [x]
+        stage[f"sweep_feedback_current_{index}"] = [-gm_fb * (x + 1.3e-3 * x * x - 24.0 * x ** 3) + 1e-13]
     raw_offset = 20e-6
     for step, (gates, ground) in enumerate(((0.0, -5e-5), (1e-3, -5e-5), (-1e-3, -5e-5), (0.0, 1.95e-3))):
         stage[f"gates_{step}"] = [gates]
@@ -204,6 +212,11 @@ def test_parameters_from_known_blocks(tmp_path):
     assert values["en_stage_white"] == pytest.approx(3e-9, rel=1e-9)
     assert values["en_rest_flicker"] == pytest.approx(2e-9, rel=1e-9)
     assert checks["gm_in / (gm_fb beta)"] == pytest.approx(90 / 88 * 100, rel=1e-9)
+    assert values["cubic_in"] == pytest.approx(20.0, rel=1e-6)
+    assert values["cubic_fb"] == pytest.approx(24.0, rel=1e-6)
+    assert values["quadratic_fb"] == pytest.approx(1.3e-3, rel=1e-4)
+    assert abs(values["quadratic_in"]) < 1e-6
+    assert values["tau_int"] == pytest.approx(0.5e-6, rel=1e-3)
     assert set(values) == set(params.NAMES)
 
 
@@ -227,6 +240,25 @@ def test_missing_block_value_fails(tmp_path):
     del stage["current_9_high"]
     with pytest.raises(params.ParameterError):
         params.parameters(amplify, stage, noise_vectors(tmp_path), 0.0)
+
+
+def test_curvature_of_a_known_pair():
+    inputs = [1e-3 * (2 * index - 10) for index in range(11)]
+    quadratic, cubic, residual = params.curvature(inputs, [5e-5 * (x - 0.01 * x * x - 30.0 * x ** 3) for x in inputs])
+    assert quadratic == pytest.approx(-0.01, rel=1e-6)
+    assert cubic == pytest.approx(30.0, rel=1e-6)
+    assert residual < 1e-9
+    # an expanding pair reads as a negative cubic, and a fifth order shows in the residual
+    _, cubic, residual = params.curvature(inputs, [5e-5 * (x + 30.0 * x ** 3 + 1e5 * x ** 5) for x in inputs])
+    assert cubic < -30.0
+    assert residual > 1e-6
+
+
+def test_curvature_needs_enough_points():
+    with pytest.raises(params.ParameterError):
+        params.curvature([0.0, 1e-3, 2e-3, 3e-3, 4e-3], [0.0, 1.0, 2.0, 3.0, 4.0])
+    with pytest.raises(params.ParameterError):
+        params.curvature([1e-3] * 8, [1.0] * 8)
 
 
 def test_parameter_file_lists_every_name(tmp_path):

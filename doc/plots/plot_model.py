@@ -76,9 +76,11 @@ def transfer(records, corner, path):
     axes.plot(inputs, [float(row[1]) for row in table], "o-", markersize=3, linewidth=0.8)
     axes.set_xlabel("input (mV)")
     axes.set_ylabel("out - ref (V)")
+    span = float(table[-1][1]) - float(table[0][1])
     deviation = axes.twinx()
-    deviation.plot(inputs, [float(row[2]) * 1e6 for row in table], "s", markersize=3, color="tab:orange")
-    deviation.set_ylabel("deviation from the straight line (uV)", color="tab:orange")
+    deviation.plot(inputs, [float(row[2]) / span * 1e6 for row in table], "s-", markersize=3, linewidth=0.6,
+                   color="tab:orange")
+    deviation.set_ylabel("deviation from the best line (ppm of full scale)", color="tab:orange")
     finish(figure, axes, f"Transfer curve at 0 V common mode, model at {corner} (make model-records)", path)
 
 

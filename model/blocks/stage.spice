@@ -35,6 +35,26 @@ foreach level 1 9
   end
 end
 
+* curvature, each pair over -10 to 10 mV in 2 mV steps with the other pair at zero
+foreach index 0 1 2 3 4 5 6 7 8 9 10
+  alter @vfb[dc] = 0
+  alter @vhalf_p[dc] = 1e-3 * ($index - 5)
+  alter @vhalf_n[dc] = 1e-3 * ($index - 5)
+  op
+  set run = $curplot
+  setplot const
+  let sweep_input_{$index} = {$run}.v(inp) - {$run}.v(inn)
+  let sweep_input_current_{$index} = {$run}.i(vmidp) - {$run}.i(vmidn)
+  alter @vhalf_p[dc] = 0
+  alter @vhalf_n[dc] = 0
+  alter @vfb[dc] = 2e-3 * ($index - 5)
+  op
+  set run = $curplot
+  setplot const
+  let sweep_feedback_{$index} = {$run}.v(fb) - {$run}.v(ref)
+  let sweep_feedback_current_{$index} = {$run}.i(vmidp) - {$run}.i(vmidn)
+end
+
 * no input, no feedback, g_AZ gates equal and 1 mV apart either way, then the virtual ground 2 mV apart
 alter @vhalf_p[dc] = 0
 alter @vhalf_n[dc] = 0
@@ -68,6 +88,17 @@ print feedback_1_low feedback_1_high feedback_9_low feedback_9_high >> stage.txt
 print current_1_low current_1_high current_9_low current_9_high >> stage.txt
 print gates_0 gates_1 gates_2 gates_3 ground_0 ground_3 >> stage.txt
 print current_0 current_1 current_2 current_3 >> stage.txt
+print sweep_input_0 sweep_input_current_0 sweep_feedback_0 sweep_feedback_current_0 >> stage.txt
+print sweep_input_1 sweep_input_current_1 sweep_feedback_1 sweep_feedback_current_1 >> stage.txt
+print sweep_input_2 sweep_input_current_2 sweep_feedback_2 sweep_feedback_current_2 >> stage.txt
+print sweep_input_3 sweep_input_current_3 sweep_feedback_3 sweep_feedback_current_3 >> stage.txt
+print sweep_input_4 sweep_input_current_4 sweep_feedback_4 sweep_feedback_current_4 >> stage.txt
+print sweep_input_5 sweep_input_current_5 sweep_feedback_5 sweep_feedback_current_5 >> stage.txt
+print sweep_input_6 sweep_input_current_6 sweep_feedback_6 sweep_feedback_current_6 >> stage.txt
+print sweep_input_7 sweep_input_current_7 sweep_feedback_7 sweep_feedback_current_7 >> stage.txt
+print sweep_input_8 sweep_input_current_8 sweep_feedback_8 sweep_feedback_current_8 >> stage.txt
+print sweep_input_9 sweep_input_current_9 sweep_feedback_9 sweep_feedback_current_9 >> stage.txt
+print sweep_input_10 sweep_input_current_10 sweep_feedback_10 sweep_feedback_current_10 >> stage.txt
 rusage time
 .endc
 .end
