@@ -81,6 +81,47 @@ commit 4100ab7 with an empty HOME took 21.2 minutes of wall time on 8 cores (rc 
 ``signoff run signoff/yarrow.toml -j 8`` 19.6 minutes. On a machine with 2 cores the same
 CPU time needs about 70 to 105 minutes, inside CI's limit of 120 minutes but with little room.
 
+Sign-off with the model, the logic and the planted faults
+---------------------------------------------------------
+
+The run of ``.ci/run`` in a fresh clone of commit 02209a4 with an empty HOME took 27.0 minutes
+of wall time on 8 cores (rc 0), read from the run's own log and file times. The build, the
+tests and ``signoff run signoff/pp_stage.toml -j 8`` took the first 1.6 minutes. The
+specification rows of ``signoff/yarrow.toml`` took 24.2 minutes and its three planted faults,
+which run side by side after them, 68 s. At that commit the step and dc decks run at the offset
+bench's tolerance (change 13 of ``doc/design_review.rst``).
+
+signoff starts the benches in the order of the rows, so the model bench starts last. Its three
+corners ran from 20 to 26 minutes into the sign-off of the amplifier, beside the logic and flow
+benches, and they set the end of the run. The CPU times below are those that the benches logged
+in that run, with up to eight runs side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU a run, as logged
+   * - offset
+     - 108 transients of 120 us
+     - 57 s mean (ngspice analysis time)
+   * - dc
+     - 18 transients of 120 us
+     - 46 s mean
+   * - step
+     - 3 transients of 160 us
+     - 78 s at tt
+   * - model
+     - 3 corners
+     - block runs 57 to 83 s, two transistor runs 77 to 107 s, model gain 0.4 s, model noise
+       (1.5 s of operation) 159 to 162 s
+   * - logic
+     - one command
+     - 59 s of wall time, most of it in the block runs for the model's parameters
+   * - flow
+     - one command
+     - 96 s of wall time on one core
+
 Offset bench
 ------------
 

@@ -164,23 +164,35 @@ Beside the rows, the same runs give these figures.
      - Value
      - Source
    * - DRC and LVS of the drawn stage
-     - DRC_LVS
+     - 0 DRC errors (KLayout deck and Magic's full rules); LVS match of 93 devices and 24 ports
      - ``signoff/pp_stage.toml``, same run
    * - Area of the drawn stage
-     - AREA
+     - 29,167 um2
      - ``signoff/pp_stage.toml``, same run
    * - Current pulse into ref at each input-switch edge
-     - REF_KICK
+     - at most 1.55 uA peak and 1.65 fC per edge (ff_hot); 1.08 uA and 1.31 fC at tt
      - dc bench, same run, input stages extracted
    * - Least reset time after supply and bias are up; time from release to a valid output
      - 40 us; 40 us
      - ``make powerup-run`` at ss_cold (``doc/runs.rst``), schematic
    * - White input noise of the clocked amplifier
-     - MODEL_NOISE
+     - 60.6 nV/rtHz from 100 Hz to 1 kHz, 61.5 nV/rtHz from 0.5 to 2 Hz (spectrum record,
+       ``make model-records``); the .noise estimate of one phase is 46.6 nV/rtHz at tt
      - model, tt (``doc/model.rst``)
    * - Closed-loop gain of the model and the transistors at tt
-     - MODEL_GAIN
+     - 99.9387 (model) and 99.9473 (transistors)
      - model bench, same run
+   * - Integral nonlinearity over 0 to 10 mV at tt
+     - 3.06 ppm of full scale
+     - model (``make model-records``, ``doc/model.rst``)
+
+The noise row holds the .noise estimate of one amplification phase, which is met at every
+corner. The model, which samples and chops the stages' noise as the phases do, puts the white
+input noise of the clocked amplifier near 61 nV/rtHz at tt, at the specification's 60 nV/rtHz,
+where .noise of one phase gives 46.6 nV/rtHz. The model's spectrum was recorded at tt only.
+The fast nulling loop (21% of its input left a zeroing phase) carries its sampled noise up to the
+chop frequency, where the chopping folds it to DC (``doc/design_review.rst``, finding M1). The
+model's spectrum is flat down to 0.2 Hz, so chopping leaves no 1/f noise.
 
 Plots
 -----

@@ -304,8 +304,9 @@ Findings of the real-number model
    * - M1
      - The noise row reads .noise of one amplification phase (worst 54.0 nV/rtHz). The model,
        which samples and chops the stage noise as the phases do, puts the white input noise of
-       the clocked amplifier at 59.4 to 61.8 nV/rtHz at tt. The nulling loop leaves about a
-       quarter of its input a zeroing phase (bandwidth near 11 kHz), so its held sample carries
+       the clocked amplifier at 60.6 nV/rtHz at tt (spectrum record; 60.5 to 62.8 nV/rtHz in
+       the noise mode with seeds 1 to 3). The nulling loop leaves 21% of its input a zeroing
+       phase (bandwidth near 11 kHz), so its held sample carries
        noise up to 25 kHz, which the chopping folds to DC, and the stage flicker (corner near
        5.8 kHz) folds down from 25 kHz
      - serious
@@ -314,6 +315,22 @@ Findings of the real-number model
        narrows the nulling range or adds MIM area, and is left to a later revision
      - The model's spectrum record and noise mode (``doc/model.rst``); the datasheet states
        both figures
+   * - M2
+     - The first model left 24.2% of a displaced offset a zeroing phase where the transistors
+       leave about 21%, so its records of convergence and folded noise were optimistic about
+       the nulling loop's speed
+     - minor
+     - The right-half-plane zero of C_AZ in null_int is read from the block run as tau_int
+       and shortens the loop's time constant while nl is closed; the model now leaves 21.2%
+       (``doc/notes/model-nulling-zero.rst``)
+     - The model's convergence record beside ``make convergence-run`` (``doc/model.rst``)
+   * - M3
+     - A linear model gives no integral nonlinearity, so its transfer record showed only
+       rounding
+     - minor
+     - Each pair's quadratic and cubic terms come from a block sweep of -10 to 10 mV, and the
+       model solves the loop's balance every window; 3.06 ppm of full scale at tt
+     - The model's transfer record (``doc/model.rst``); ``tests/test_model.py``
 
 Minor findings
 --------------

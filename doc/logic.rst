@@ -150,6 +150,13 @@ closed-form output (its ``stepped`` event, window bounds and ``area`` function),
 level's input step ends the last window of a reading. The model runs with its noise on,
 ``+seed=1`` and ``+az_start=0`` (C_AZ starting settled).
 
+The model's tolerance includes its own gain's departure from 100, so this check does not judge
+the amplifier's gain. It judges that the phase lines drive the amplifier as intended. A scratch
+run of the bench that compared the output with a gain of 98 instead of 100 failed three of the
+five levels, so an error of 2% at the output is seen; no run with a broken phase sequence has
+been made for the level check alone. The gain is judged by the rows gain_error and function on
+transistors, and the model's gain by model_gain_match.
+
 The logic bench
 ---------------
 
@@ -295,11 +302,10 @@ utilisation. The run took 1 min 54 s of wall time and 117 s of CPU on one core.
      - 0
      -
 
-The logic figures come from ``signoff sim signoff/yarrow.toml logic --corner tt``. The model's
-parameters were made by ``model/params.py`` from block runs at tt with the extracted ping-pong
-stage and the other cells as schematics, so the levels below are figures of the model. The run
-took 1 min 34 s of wall time and 95 s of CPU, nearly all of it in the block runs (both Icarus
-runs take under 2 s).
+The logic figures come from the sign-off run of ``.ci/run`` in a fresh clone of commit 02209a4
+(``doc/cpu.rst``). The model's parameters were made by ``model/params.py`` from block runs at tt
+with the extracted ping-pong stage and the other cells as schematics, so the levels below are
+figures of the model. The bench took 59 s of wall time, nearly all of it in the block runs.
 
 .. list-table::
    :header-rows: 1
@@ -309,31 +315,33 @@ runs take under 2 s).
      - Error (mV)
      - Tolerance (mV)
    * - 0
-     - 0.2616
-     - 0.2616
+     - 0.2543
+     - 0.2543
      - 2.8786
    * - 1
-     - 99.4768
-     - -0.5232
-     - 2.9398
+     - 99.4572
+     - -0.5428
+     - 2.9383
    * - 5
-     - 500.2233
-     - 0.2233
-     - 3.1847
+     - 500.2453
+     - 0.2453
+     - 3.1803
    * - 10
-     - 999.1033
-     - -0.8967
-     - 3.4907
+     - 999.0904
+     - -0.9096
+     - 3.4910
    * - 2
-     - 199.6487
-     - -0.3513
-     - 3.0010
+     - 199.6565
+     - -0.3435
+     - 2.9983
 
 The reference model made 72,436 checks in the bench around the model and 16,920 in the reset
 test, with no mismatch, and the reset test found no unknown in 3,806 samples over seven reset
-entries. The bench printed ``failures = 0`` and ``reset_unknowns = 0``.
+entries. The bench printed ``failures = 0`` and ``reset_unknowns = 0``. The flow's figures in
+the same run were the same as above (setup 153.18 ns, hold 0.11 ns, no violation), in 96 s of
+wall time.
 
-With ``tests/faults/logic_no_break.patch`` applied to a copy of the project, ``benches/logic.py``
-with the parameter file of that run printed ``failures = 21``. The bench around the model counted
+With ``tests/faults/logic_no_break.patch`` applied to a copy of the project, the same sign-off
+run read ``failures = 21`` and caught the fault. The bench around the model counted
 15 mismatches and the reset test 6, each one stage a's op line high in the first half clock of
 n = 0, where dm has just fallen.

@@ -32,6 +32,14 @@ SOURCES = {
     "gain_ratio": "extracted stage",
 }
 
+# rows of commands with no analog corner, whose place the sign-off gives as tt
+WHERE = {
+    "logic_bench": "Icarus; model parameters at tt",
+    "logic_reset": "Icarus",
+    "flow_slack": "ss_n40C_1v60 and ff_n40C_1v95 Liberty",
+    "flow_violations": "routed layout",
+}
+
 
 def rows_of(limits):
     """Row names by their 'about' text, in the order of the limits file."""
@@ -72,7 +80,7 @@ def rst_table(entries, run):
     for name, record in entries:
         worst = f"{record['Worst']} {record['Unit']}".strip() if record["Worst"] else "not measured"
         out += [f"   * - {name}", f"     - {record['Limit']} {record['Unit']}".rstrip(), f"     - {worst}",
-                f"     - {record['Where'] or '-'}", f"     - {SOURCES[name]}", f"     - {status(record['Status'])}"]
+                f"     - {WHERE.get(name, record['Where']) or '-'}", f"     - {SOURCES[name]}", f"     - {status(record['Status'])}"]
     out += ["", f"Run: {run}.", ""]
     return "\n".join(out)
 

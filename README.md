@@ -19,49 +19,54 @@ synthesisable SystemVerilog that runs in every whole-circuit testbench through d
 
 ## Results
 
-Every binding transistor row of the specification is met at the three corners (tt: 1.8 V,
-27 C; ss_cold: ss, 1.62 V, -40 C, resistors and capacitors high; ff_hot: ff, 1.98 V, 85 C, low),
-with 12 mismatch samples a corner for offset and CMRR. Both ping-pong stages are simulated as
-the extraction of the drawn stage (capacitance only), and every other cell as its schematic. The
-figures are the worst of each row from the `signoff run` of both configurations that `.ci/run`
-made in a fresh clone of commit 4100ab7 with an empty HOME (rc 0, 21.2 minutes of wall time on
-8 cores). `signoff/pp_stage.toml` ended SIGNOFF PASS, and `signoff/yarrow.toml` ended SIGNOFF
-OPEN because the rows of the real-number model, the timing generator's sign-off bench and its
-OpenROAD flow are not built yet. Those rows, three planted faults and the stretch rows stand in
-`signoff/pending` with their reasons.
+Every row of the specification is met at the three corners (tt: 1.8 V, 27 C; ss_cold: ss,
+1.62 V, -40 C, resistors and capacitors high; ff_hot: ff, 1.98 V, 85 C, low), with 12 mismatch
+samples a corner for offset and CMRR, except the stretch row offset_stretch. Both ping-pong stages are
+simulated as the extraction of the drawn stage (capacitance only), and every other cell as its
+schematic. The figures are the worst of each row from the `signoff run` of both configurations
+that `.ci/run` made in a fresh clone of commit 02209a4 with an empty HOME (rc 0, 27.0 minutes of
+wall time on 8 cores). Both `signoff/pp_stage.toml` and `signoff/yarrow.toml` ended SIGNOFF PASS,
+and every planted fault was caught. `signoff/pending` holds only the missed stretch row. The
+datasheet is `doc/datasheet.rst`.
 
 | Row | Limit | Worst figure | At | Source |
 |---|---|---|---|---|
-| function_tt (step_v) | 0.98 to 1.02 V | 0.9997 V | tt | extracted stages |
-| function (step_v) | 0.98 to 1.02 V | 0.9989 V | ff_hot | extracted stages |
-| settling | at most 20 us | 13.1 us | tt | extracted stages |
+| function_tt (step_v) | 0.98 to 1.02 V | 0.99967 V | tt | extracted stages |
+| function (step_v) | 0.98 to 1.02 V | 0.99892 V | ff_hot | extracted stages |
+| settling | at most 20 us | 13.05 us | tt | extracted stages |
 | offset | at most 20 uV | 11.6 uV | ss_cold, sample 12 | extracted stages |
 | offset_stretch | at most 5 uV (stretch) | 11.6 uV, missed in 15 of 108 readings | ss_cold, sample 12 | extracted stages |
 | cmrr | at least 100 dB | 137.3 dB | tt, sample 7 | extracted stages |
 | gain_error | at most 2% | 0.226% | ff_hot | extracted stages |
-| switching_transient (out - ref) | at most 10 mV | 0.36 mV | ss_cold | extracted stages |
+| switching_transient (out - ref) | at most 10 mV | 0.37 mV | ss_cold | extracted stages |
 | supply_current | at most 500 uA | 332 uA | tt | extracted stages |
 | phase_margin | at least 50 deg | 87.9 deg | ff_hot, 1.62 V, 85 C | extracted stages |
 | loop_phase_margin | at least 50 deg | 63.8 deg | ff_hot, 1.62 V, -40 C | extracted stages |
 | startup | 0.9 to 1.1 | 0.99993 | ff_hot, 1.98 V, -40 C | schematic (bias cell) |
 | noise (white_nv) | at most 60 nV/rtHz | 54.0 nV/rtHz | ss_cold, 1.62 V, 85 C | extracted stages, estimated from .noise |
+| model_gain_match | at most 0.3% | 0.0108% | ss_cold | model against extracted stages |
+| model_noise_stretch | at most 1.3 (stretch) | 1.021 | ss_cold | model |
+| logic_bench | 0 failures | 0 | | RTL and model in Icarus |
+| logic_reset | 0 unknowns | 0 | | RTL in Icarus |
+| flow_slack | at least 0 ns | 0.11 ns (hold, fast corner) | ss_n40C_1v60 and ff_n40C_1v95 Liberty | routed timing generator |
+| flow_violations | 0 | 0 | | routed timing generator |
 | gain_ratio (pp_stage alone) | at most 2% | 0.230% | ff_hot, 1.98 V, 85 C | extracted stage |
 | pp_stage DRC, LVS | 0 errors, match | 0 errors, 93 devices and 24 ports match | | drawn stage |
-| model_gain_match | at most 0.3% | not built | | pending |
-| model_noise_stretch | at most 1.3 (stretch) | not built | | pending |
-| logic_bench, logic_reset | 0 | not a sign-off bench yet | | pending |
-| flow_slack, flow_violations | at least 0 ns, 0 | not built | | pending |
 
 The drawn stage measures 29,167 um2 with 2,464 fF of extracted wiring
-(`doc/plots/pp_stage_layout.png`, drawn by `doc/plots/plot_layout.py`). The planted layout
-fault, a finger of the common-centroid array wired to the wrong pair, is caught by LVS.
-Reset must be held 40 us after the supply and bias are up, and the output is valid 40 us after
-release (`make powerup-run`, `doc/runs.rst`). The ref pin takes a short current pulse at each
-input-switch edge, at most 1.6 uA peak and 1.6 fC per edge (ff_hot; 1.1 uA and 1.2 fC at tt),
-read by the dc bench of the same run on the extracted stages (`doc/notes/ref-kick.rst`). The timing generator's own Icarus test
-(`tests/rtl/run.sh`) passes 22,716 checks with no failure. The step response at tt is
-`doc/plots/step.png`, drawn by `doc/plots/plot_step.py` from the step bench's waveform (`make`
-regenerates it).
+(`doc/plots/pp_stage_layout.png`, drawn by `doc/plots/plot_layout.py`). The planted faults (the
+divider's tap one unit off, the start-up sense device on the wrong gate, a handover without its
+break in the timing generator, and a finger of the common-centroid array wired to the wrong
+pair) are caught by function_tt, startup, logic_bench and LVS. Reset must be held 40 us after
+the supply and bias are up, and the output is valid 40 us after release (`make powerup-run`,
+`doc/runs.rst`). The ref pin takes a short current pulse at each input-switch edge, at most
+1.55 uA peak and 1.65 fC per edge (ff_hot), read by the dc bench of the same run. The
+real-number model (`model/`, `doc/model.rst`) matches the transistors' closed-loop gain within
+0.011% at every corner. Its records at tt put the white input noise of the clocked amplifier
+near 61 nV/rtHz, flat down to 0.2 Hz, above the 46.6 nV/rtHz that .noise of one phase gives at
+tt (`doc/design_review.rst`, finding M1), and its integral nonlinearity at 3.06 ppm. The
+model's spectrum was recorded at tt only. The step
+response at tt is `doc/plots/step.png` and the offset of every sample `doc/plots/offset.png`.
 
 ## Commands
 
@@ -69,6 +74,7 @@ regenerates it).
 |---|---|
 | `make` | checks its Python packages, builds the gm/ID tables, the d_cosim model and the stage's layout, runs the whole circuit at the typical corner (`signoff sim` of the step and dc benches) and plots the step response and the layout to `doc/plots/` |
 | `make test` | runs the unit tests, the timing generator's Icarus test, then `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make datasheet` | after `make test`, writes the datasheet's table of figures and its offset plot from that run (`RUN="..."` names it) |
 
 Other targets, outside CI:
 
