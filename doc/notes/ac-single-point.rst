@@ -1,5 +1,6 @@
 One-point AC sweep
 ==================
 
-``ac lin 2 f f`` with equal start and stop frequencies gave a single point in ngspice, so a
-measurement that read two points failed. The block decks of the model use ``ac lin 3``.
+An ``ac lin 2`` sweep in the model's block runs gave a single point in ngspice, so a measurement
+that read two frequencies failed. ``model/blocks/amplify.spice`` uses ``ac lin 3`` (1 uHz, 1 kHz
+and 2 kHz).
