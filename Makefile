@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 all: deps tables cosim layout
 	signoff sim $(CONFIG) step --corner tt
 	signoff sim $(CONFIG) dc --corner tt
-	$(PYTHON) doc/plots/plot_step.py build/signoff/yarrow.sim.step/spec/step/tt/step.txt doc/plots/step.png
+	$(PYTHON) doc/plots/plot_step.py build/signoff/yarrow.sim.step/spec/step/tt/step1.txt doc/plots/step.png
 	$${PYTHON_EXE:-python3} doc/plots/plot_layout.py build/layout/pp_stage.gds doc/plots/pp_stage_layout.png
 
 deps:
@@ -25,11 +25,16 @@ build/gmid/.done: design/gmid.py design/gmid.spice
 	$(PYTHON) design/gmid.py --jobs $(JOBS)
 	touch $@
 
-cosim: build/cosim/timing_cosim.vvp
+cosim: build/cosim/timing_cosim.vvp build/cosim/timing_settled.vvp
 
 build/cosim/timing_cosim.vvp: rtl/timing_gen.sv benches/cosim/timing_cosim.sv
 	mkdir -p build/cosim
 	iverilog -g2012 -o $@ benches/cosim/timing_cosim.sv rtl/timing_gen.sv
+
+# the same generator started inside count 8, for the benches that start settled
+build/cosim/timing_settled.vvp: rtl/timing_gen.sv benches/cosim/timing_cosim.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -DSETTLED_START -o $@ benches/cosim/timing_cosim.sv rtl/timing_gen.sv
 
 rtl-test:
 	bash tests/rtl/run.sh
@@ -78,9 +83,9 @@ clean:
 # recorded runs outside CI, results in doc/runs.rst
 RUNS := benches/runs/runs.toml
 
-.PHONY: runs readback-run convergence-run powerup-run
+.PHONY: runs readback-run convergence-run powerup-run settled-run cmrr-run
 
-runs: readback-run convergence-run powerup-run
+runs: readback-run convergence-run powerup-run settled-run
 
 readback-run: cosim
 	@mkdir -p build/runs
@@ -88,11 +93,23 @@ readback-run: cosim
 
 convergence-run: cosim
 	@mkdir -p build/runs
-	signoff sim $(RUNS) converge --corner tt -j 1 --out build/runs/converge > build/runs/converge.log 2>&1; status=$$?; cat build/runs/converge.log; exit $$status
+	signoff sim $(RUNS) converge --corner tt,ss_cold,ff_hot -j 3 --out build/runs/converge > build/runs/converge.log 2>&1; status=$$?; cat build/runs/converge.log; exit $$status
 
 powerup-run: cosim
 	@mkdir -p build/runs
 	signoff sim $(RUNS) powerup --corner ss_cold -j 1 --out build/runs/powerup > build/runs/powerup.log 2>&1; status=$$?; cat build/runs/powerup.log; exit $$status
+
+# 1 ms from the settled start, nominal at tt and mismatch sample 12 at ss_cold
+settled-run: cosim
+	@mkdir -p build/runs
+	signoff sim $(RUNS) settled settled12 -j 2 --out build/runs/settled > build/runs/settled.log 2>&1; status=$$?; cat build/runs/settled.log; exit $$status
+
+# the lowest CMRR of the sign-off run of make test again, at the bench's and at a tight tolerance
+cmrr-run: cosim layout
+	@mkdir -p build/runs
+	set -- $$($(PYTHON) benches/runs/runs.py worst-cmrr build/signoff/yarrow/spec/values.csv) && \
+	  CMRR_SAMPLE=$$2 signoff sim benches/runs/cmrr.toml cmrr --corner $$1 -j 1 --out build/runs/cmrr > build/runs/cmrr.log 2>&1; \
+	  status=$$?; cat build/runs/cmrr.log; exit $$status
 
 # the timing generator's sign-off benches, each alone
 .PHONY: logic flow

@@ -1,5 +1,5 @@
 * whole-circuit harness: supplies, timing generator, phase buffers, sources and load
-* the including deck defines vcm and the d_cosim model "timing" (its path needs $ROOT)
+* the including deck defines vcm and includes the timing generator from benches/cosim/
 
 * supplies, the IP's own measured through vsup
 vsup vdd 0 {vdd}
@@ -11,11 +11,6 @@ rrst rst_n rst_pin 1k
 crst rst_pin 0 10f
 arst [rst_pin] [rst_d] reset_bridge
 .model reset_bridge adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
-
-* timing generator; ivlng maps a vector's first node to its top bit, and the lines
-* high in reset leave the wrapper inverted so the operating point sees them high
-acosim [rst_d] [~d_b_nl d_b_on d_b_op d_b_dm d_b_ci ~d_b_zr d_b_in
-+ ~d_a_nl d_a_on d_a_op d_a_dm d_a_ci ~d_a_zr d_a_in] timing
 
 aphase [d_a_in d_a_zr d_a_ci d_a_dm d_a_op d_a_on d_a_nl
 + d_b_in d_b_zr d_b_ci d_b_dm d_b_op d_b_on d_b_nl]

@@ -12,6 +12,13 @@ GAIN = 100.0
 STEP_BAND = 0.02
 CMRR_CEILING = 200.0
 
+# the benches start settled, so readings begin after a short lead and span two chop periods
+READ = (5e-6, 85e-6)
+STEP_BEFORE = (5e-6, 45e-6)
+STEP_AFTER = (85e-6, 125e-6)
+HANDOVER_LEAD = 1e-6
+HANDOVER_SPAN = 5e-6
+
 
 class MeasureError(Exception):
     pass
@@ -108,18 +115,42 @@ def peak_deviation(time, values, start, stop, centre):
     return max(abs(value - centre) for moment, value in zip(time, values) if start <= moment < stop)
 
 
+def check_settled_start(wave):
+    """The settled operating point has stage a amplifying straight, so op is high and on low at t = 0."""
+    swing = max(wave["a_op"] + wave["a_on"])
+    if not (wave["a_op"][0] > 0.5 * swing and wave["a_on"][0] < 0.5 * swing):
+        raise MeasureError("the run does not start with stage a amplifying straight")
+
+
 def step_figures(folder):
-    time, wave = load(folder / "step.txt", ["out", "ref", "source"])
+    time, wave = load(folder / "step1.txt", ["out", "ref", "source", "a_op", "a_on"])
+    check_settled_start(wave)
     step_time = crossing(time, wave["source"], 0.5 * (min(wave["source"]) + max(wave["source"])))
-    before = window_mean(time, wave["out"], 40e-6, 80e-6)
-    after = window_mean(time, wave["out"], 120e-6, 160e-6)
+    before = window_mean(time, wave["out"], *STEP_BEFORE)
+    after = window_mean(time, wave["out"], *STEP_AFTER)
     settle = settle_time(time, wave["out"], step_time, after, STEP_BAND)
     return [("step_v", after - before), ("settle_us", settle * 1e6)]
 
 
 def signed_offset(time, wave, differential):
     output = [out - ref for out, ref in zip(wave["out"], wave["ref"])]
-    return window_mean(time, output, 40e-6, 120e-6) / GAIN - differential
+    return window_mean(time, output, *READ) / GAIN - differential
+
+
+def handover_step(time, wave):
+    """Largest deviation of out - ref within the span after a handover from its mean just before.
+
+    Every edge of stage a's drive (op or on) is a handover between the two stages."""
+    output = [out - ref for out, ref in zip(wave["out"], wave["ref"])]
+    drive = [max(a, b) for a, b in zip(wave["a_op"], wave["a_on"])]
+    moments = edges(time, drive, READ[0] + HANDOVER_LEAD, READ[1] - HANDOVER_SPAN)
+    if not moments:
+        raise MeasureError("no handover inside the window")
+    largest = 0.0
+    for moment in moments:
+        before = window_mean(time, output, moment - HANDOVER_LEAD, moment)
+        largest = max(largest, peak_deviation(time, output, moment, moment + HANDOVER_SPAN, before))
+    return largest
 
 
 def lowest_cmrr(common_modes, offsets):
@@ -138,12 +169,13 @@ def offset_figures(folder, common_modes):
     drift = 0.0
     figures = []
     for index, common_mode in enumerate(common_modes, start=1):
-        names = ["out", "ref", "azpa", "azna", "azpb", "aznb"]
-        time, wave = load(folder / f"offset{index}.txt", names)
+        time, wave = load(folder / f"offset{index}.txt", OFFSET_NAMES)
+        check_settled_start(wave)
         offsets.append(signed_offset(time, wave, 0.0))
         figures.append(("offset_uv", abs(offsets[-1]) * 1e6))
-        for name in names[2:]:
-            inside = [value for moment, value in zip(time, wave[name]) if 40e-6 <= moment < 120e-6]
+        figures.append(("handover_mv", handover_step(time, wave) * 1e3))
+        for name in OFFSET_NAMES[2:6]:
+            inside = [value for moment, value in zip(time, wave[name]) if READ[0] <= moment < READ[1]]
             drift = max(drift, max(inside) - min(inside))
     figures.append(("cmrr_db", lowest_cmrr(common_modes, offsets)))
     figures.append(("null_drift_mv", drift * 1e3))
@@ -151,10 +183,10 @@ def offset_figures(folder, common_modes):
 
 
 def stage_gain_level(time, wave, stage):
-    """Mean output over the last 3 us of every window in [40, 120) us where the stage drives mid_stage."""
+    """Mean output over the last 3 us of every window of the reading where the stage drives mid_stage."""
     drive = [max(a, b) for a, b in zip(wave[f"{stage}_op"], wave[f"{stage}_on"])]
     threshold = 0.5 * max(drive)
-    windows = high_windows(time, drive, threshold, 40e-6, 120e-6)
+    windows = high_windows(time, drive, threshold, *READ)
     windows = [(max(begin, end - 3e-6), end) for begin, end in windows if end - begin >= 3e-6]
     if not windows:
         raise MeasureError(f"stage {stage} never drives mid_stage for 3 us inside the window")
@@ -169,7 +201,7 @@ def edges(time, line, start, stop):
     return [moment for moment in moments if start <= moment < stop]
 
 
-def ref_kick_figures(time, wave, lines, start=40e-6, stop=120e-6, lead=10e-9, span=100e-9):
+def ref_kick_figures(time, wave, lines, start=READ[0], stop=READ[1], lead=10e-9, span=100e-9):
     """Peak ref pin current and the largest charge it carries from just before one phase-line
     edge to the end of the span after it, both about its mean."""
     mean = window_mean(time, wave["ref_current"], start, stop)
@@ -182,6 +214,7 @@ def ref_kick_figures(time, wave, lines, start=40e-6, stop=120e-6, lead=10e-9, sp
     return peak, charge
 
 
+OFFSET_NAMES = ["out", "ref", "azpa", "azna", "azpb", "aznb", "a_op", "a_on"]
 DC_NAMES = ["out", "ref", "a_op", "a_on", "b_op", "b_on", "supply", "ref_current", "a_in", "a_zr", "b_in", "b_zr"]
 KICK_LINES = ["a_op", "a_on", "b_op", "b_on", "a_in", "a_zr", "b_in", "b_zr"]
 
@@ -194,6 +227,8 @@ def dc_figures(folder, inputs, pairs=1):
     for pair in range(pairs):
         low_time, low = load(folder / f"dc{2 * pair + 1}.txt", DC_NAMES)
         high_time, high = load(folder / f"dc{2 * pair + 2}.txt", DC_NAMES)
+        check_settled_start(low)
+        check_settled_start(high)
         for stage in ("a", "b"):
             gain = (stage_gain_level(high_time, high, stage) - stage_gain_level(low_time, low, stage)) / (inputs[1] - inputs[0])
             figures.append(("gain_error_pct", abs(gain / GAIN - 1) * 100))
@@ -201,9 +236,9 @@ def dc_figures(folder, inputs, pairs=1):
 
     # out - ref is what a converter across the output sees
     output = [out - ref for out, ref in zip(low["out"], low["ref"])]
-    centre = window_mean(low_time, output, 40e-6, 120e-6)
-    figures.append(("transient_mv", peak_deviation(low_time, output, 40e-6, 120e-6, centre) * 1e3))
-    figures.append(("supply_ua", abs(window_mean(low_time, low["supply"], 40e-6, 120e-6)) * 1e6))
+    centre = window_mean(low_time, output, *READ)
+    figures.append(("transient_mv", peak_deviation(low_time, output, *READ, centre) * 1e3))
+    figures.append(("supply_ua", abs(window_mean(low_time, low["supply"], *READ)) * 1e6))
     peak, charge = ref_kick_figures(low_time, low, KICK_LINES)
     figures.append(("ref_peak_ua", peak * 1e6))
     figures.append(("ref_charge_fc", charge * 1e15))

@@ -14,8 +14,6 @@ import measure  # noqa: E402
 import variants  # noqa: E402
 
 INPUTS = (1e-3, 9e-3)
-WINDOW = (40e-6, 120e-6)
-OFFSET_NAMES = ["out", "ref", "azpa", "azna", "azpb", "aznb"]
 
 
 class BenchError(Exception):
@@ -55,9 +53,9 @@ def match_pct(model_gain, transistor_gain):
 
 
 def output_level(path):
-    time, wave = measure.load(path, OFFSET_NAMES)
+    time, wave = measure.load(path, measure.OFFSET_NAMES)
     output = [out - ref for out, ref in zip(wave["out"], wave["ref"])]
-    return measure.window_mean(time, output, *WINDOW)
+    return measure.window_mean(time, output, *measure.READ)
 
 
 def command(arguments, log):
@@ -88,12 +86,13 @@ def run():
         raise BenchError(f"{params}: not written")
     spent["block runs"] = cpu_seconds() - start
 
-    # one transient a process, the offset bench's deck at 0 V common mode
+    # one transient a process, the offset bench's deck at 0 V common mode from its settled start
     start = cpu_seconds()
     levels = []
     for index, vdiff in enumerate(INPUTS, start=1):
-        text = variants.deck_text(ROOT / "benches" / "offset.spice", {"vcm": 0.0, "vdiff": vdiff}, header, netlist)
-        levels.append(output_level(variants.simulate(text, folder / f"gain{index}")))
+        work = folder / f"gain{index}"
+        text, _ = variants.settled_text(ROOT / "benches" / "offset.spice", {"vcm": 0.0, "vdiff": vdiff}, header, netlist, work)
+        levels.append(output_level(variants.simulate(text, work)))
     transistor_gain = closed_loop_gain(*levels)
     spent["transistor runs"] = cpu_seconds() - start
 
@@ -103,7 +102,7 @@ def run():
     spent["model gain"] = cpu_seconds() - start
     start = cpu_seconds()
     noise = figures(command(["model/run.py", "noise", "--params", str(params), "--out", str(folder / "model_noise")],
-                            folder / "model_noise.log"), ["noise_1hz_ratio"], "model/run.py noise")
+                            folder / "model_noise.log"), ["noise_1hz_ratio", "model_white_nv"], "model/run.py noise")
     spent["model noise"] = cpu_seconds() - start
 
     for part, seconds in spent.items():
@@ -111,6 +110,7 @@ def run():
     return [
         ("gain_match_pct", match_pct(gain["model_gain"], transistor_gain)),
         ("noise_1hz_ratio", noise["noise_1hz_ratio"]),
+        ("clocked_nv", noise["model_white_nv"]),
         ("model_gain", gain["model_gain"]),
         ("gain_transistor", transistor_gain),
     ]

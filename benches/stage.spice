@@ -6,7 +6,9 @@ yarrow-sense ping-pong stage: g_in/g_fb in amplification with the stage's real l
 .include $ROOT/ip/out_stage.spice
 .include $ROOT/ip/gain_div.spice
 .include $ROOT/ip/bias.spice
-.options reltol=1e-5 vntol=1e-8 itl1=1000
+* newton never converges from a cold start here, so each op goes straight to gmin stepping in
+* short steps. source stepping and optran reach other operating points, with other held gates.
+.options reltol=1e-5 vntol=1e-8 noopiter itl2=15 klu keepopinfo
 * main loop near its operating point at 5 mV, where the op starts
 .nodeset v(out)=0.7 v(fb)=0.205
 
@@ -23,8 +25,8 @@ vspare_pc ibp_cspare 0 0.7
 
 * sense inputs through 1 kOhm, bench reference through 100 Ohm
 vcommon cm 0 0
-vhalf_p src_p cm dc 0 ac 0
-vhalf_n cm src_n dc 0 ac 0
+vhalf_p src_p cm dc 0 ac 0.5
+vhalf_n cm src_n dc 0 ac 0.5
 rsrc_p src_p inp 1k
 rsrc_n src_n inn 1k
 vreference ref_source 0 0.2
@@ -59,6 +61,12 @@ rlink_p nullp azp 1m
 rlink_n nulln azn 1m
 rhold_p hold_p azp 1e12
 rhold_n hold_n azn 1e12
+* the integrator inputs keep their zeroing voltages on C_AZ while amplifying. left floating, they
+* stall the op at the end of gmin stepping.
+vstored_p stored_p 0 0.5
+vstored_n stored_n 0 0.5
+rstored_p stored_p intp 1e12
+rstored_n stored_n intn 1e12
 
 .control
 set numdgt = 12
@@ -81,11 +89,17 @@ foreach cm -0.1 0 0.3
   alter rlink_n resistance = 1m
   alter rhold_p resistance = 1e12
   alter rhold_n resistance = 1e12
+  alter rstored_p resistance = 1e12
+  alter rstored_n resistance = 1e12
   op
   let held = v(azp)
   set held_p = "$&held"
   let held = v(azn)
   set held_n = "$&held"
+  let stored = v(intp)
+  set stored_p = "$&stored"
+  let stored = v(intn)
+  set stored_n = "$&stored"
 
   foreach chop 0 1
 
@@ -99,6 +113,10 @@ foreach cm -0.1 0 0.3
     alter rlink_n resistance = 1e12
     alter rhold_p resistance = 1m
     alter rhold_n resistance = 1m
+    alter vstored_p dc = $stored_p
+    alter vstored_n dc = $stored_n
+    alter rstored_p resistance = 1m
+    alter rstored_n resistance = 1m
     alter vl_in dc = $high
     if $chop = 1
       alter vl_ci dc = $high
@@ -110,21 +128,19 @@ foreach cm -0.1 0 0.3
     * g_in/g_fb is the feedback swing over the input swing, at 5 mV with the output mid-range
     alter vhalf_p dc = 2.5m
     alter vhalf_n dc = 2.5m
-    op
-    let output = v(out)
-    set output = "$&output"
-    alter vhalf_p acmag = 0.5
-    alter vhalf_n acmag = 0.5
     ac lin 1 1m 1m
     let ratio = real((v(fb) - v(ref)) / (v(inp) - v(inn)))
     let gain = real(v(out) / (v(inp) - v(inn)))
     let error_pct = abs(ratio - 1) * 100
-    alter vhalf_p acmag = 0
-    alter vhalf_n acmag = 0
-    echo "common mode $cm V, chop $chop: g_in/g_fb $&ratio, gain $&gain, output $output V, held gates $held_p $held_n V"
+    set figures = "g_in/g_fb $&ratio, gain $&gain"
     if error_pct > $worst
       set worst = "$&error_pct"
     end
+
+    * output from the operating point that the ac analysis solved, kept by keepopinfo
+    setplot previous
+    let output = v(out)
+    echo "common mode $cm V, chop $chop: $figures, output $&output V, held gates $held_p $held_n V"
   end
 end
 echo "gm_ratio_pct = $worst"

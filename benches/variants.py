@@ -3,7 +3,8 @@
 
 d_cosim starts its Verilog simulation once per ngspice process, so a deck cannot run a
 second transient. Each condition is therefore a process of its own, and every process
-gets the same header, so the same seed and the same mismatch sample.
+gets the same header, so the same seed and the same mismatch sample. Each transient starts
+from the settled state that a reset operating point of the same condition gives.
 """
 
 import os
@@ -19,7 +20,10 @@ import measure  # noqa: E402
 CONDITIONS = {
     "offset": [{"vcm": vcm, "vdiff": 0.0} for vcm in (-0.1, 0.0, 0.3)],
     "dc": [{"vcm": vcm, "vdiff": vdiff} for vcm in (0.0, -0.1, 0.3) for vdiff in (1e-3, 9e-3)],
+    "step": [{"vcm": 0.0, "vdiff": 0.0}],
 }
+HOLD_NAMES = ["azpa", "azna", "intpa", "intna", "azpb", "aznb", "intpb", "intnb"]
+HELD = ["azpa", "azna", "intpa", "intna"]
 
 
 def environment(name):
@@ -44,8 +48,10 @@ def simulate(text, work, output="wave.txt"):
     with open(work / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
     log_text = (work / "run.log").read_text(errors="replace")
-    # an error can share a line with the progress output, so any mention counts
-    if result.returncode != 0 or "Error" in log_text or "simulation interrupted" in log_text.lower():
+    # an error can share a line with the progress output, so any mention counts; a co-simulator
+    # that could not start leaves the phase lines static with no error
+    if (result.returncode != 0 or "Error" in log_text or "simulation interrupted" in log_text.lower()
+            or "mismatched XSPICE/co-simulator" in log_text):
         raise RuntimeError(f"{work / 'run.log'}: ngspice failed (exit {result.returncode})")
     wave = work / output
     if not wave.exists():
@@ -56,13 +62,47 @@ def simulate(text, work, output="wave.txt"):
     return wave
 
 
+def with_options(text, deck):
+    """Deck text with the .options line of another deck after its title, so both keep one tolerance."""
+    options = [line for line in pathlib.Path(deck).read_text().splitlines() if line.startswith(".options")]
+    if len(options) != 1:
+        raise RuntimeError(f"{deck} must hold exactly one .options line")
+    lines = text.splitlines()
+    return "\n".join(lines[:1] + options + lines[1:]) + "\n"
+
+
+def hold_point(condition, header, netlist, work):
+    """Nulling-loop nodes at the reset operating point of one input condition."""
+    text = with_options(deck_text(ROOT / "benches" / "hold.spice", condition, header, netlist), ROOT / "benches" / "offset.spice")
+    _, values = measure.load(simulate(text, work), HOLD_NAMES)
+    return {name: column[0] for name, column in values.items()}
+
+
+def settled_text(deck, condition, header, netlist, work, shift=None):
+    """Deck text whose operating point holds stage a's integrator at its nulled level.
+
+    The reset operating point of the same condition gives the nulled levels. .ic holds
+    them through the deck's own operating point only, so that point is the closed loop
+    with stage a amplifying and stage b nulling, and the transient starts there. shift
+    moves the held levels, by node, to start from a displaced integrator.
+    """
+    point = hold_point(condition, header, netlist, work / "hold")
+    for name, change in (shift or {}).items():
+        point[name] += change
+    held = " ".join(f"v(xdut.{name})={point[name]:.12g}" for name in HELD)
+    lines = deck_text(deck, condition, header, netlist).splitlines()
+    return "\n".join(lines[:1] + [f".ic {held}"] + lines[1:]) + "\n", point
+
+
 def run(bench):
     folder = pathlib.Path(environment("SIGNOFF_DIR"))
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     deck = ROOT / "benches" / f"{bench}.spice"
     for index, condition in enumerate(CONDITIONS[bench], start=1):
-        wave = simulate(deck_text(deck, condition, header, netlist), folder / f"{bench}{index}")
+        work = folder / f"{bench}{index}"
+        text, _ = settled_text(deck, condition, header, netlist, work)
+        wave = simulate(text, work)
         (folder / f"{bench}{index}.txt").write_bytes(wave.read_bytes())
     return measure.main([bench, "--dir", str(folder)])
 

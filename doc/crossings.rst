@@ -61,10 +61,10 @@ Results
 -------
 
 The figures are the worst of each row over the eight corners, from ``make crossings``
-(``signoff run benches/blocks/blocks.toml -j 8``, schematic), which ended SIGNOFF PASS on the
-cells of commit 4100ab7. The row bias_output_headroom was added after that run and read with
-``signoff sim benches/blocks/blocks.toml pp_stage_headroom`` at the same eight corners on the
-same cells. Every row is met at every corner.
+(``signoff run benches/blocks/blocks.toml``, schematic), which ended SIGNOFF PASS with all 18 rows
+met on the present cells (the 8 um source unit, C_AZ of 28 units, the larger mid_stage pair).
+The nulling_range row still sets the range against the raw-offset sigma of 100 samples of the
+former stage (1.199 mV), because ``pp_stage_raw_offset`` was not run again.
 
 .. list-table::
    :header-rows: 1
@@ -83,15 +83,15 @@ same cells. Every row is met at every corner.
      - ss_cold
    * - cmfb_differential_rejection (sop, son to cmc)
      - at most 0.01
-     - 2.6e-12
-     - ff_low_supply
+     - 2.2e-12
+     - tt
    * - miller_main_margin
      - at least 50 deg
-     - 89.3 deg
+     - 88.8 deg
      - ff_low_supply
    * - miller_inner_margin
      - at least 50 deg
-     - 52.1 deg
+     - 51.8 deg
      - ff_low_supply
    * - output_swing_low (at 1.62 V)
      - at most 0.15 V
@@ -103,23 +103,23 @@ same cells. Every row is met at every corner.
      - ff_hot
    * - null_int_common_mode_margin
      - at least 50 deg
-     - 87.8 deg
+     - 87.7 deg
      - ss_rc_low
    * - null_int_floating_margin (nl open)
      - at least 50 deg
-     - 93.4 deg
+     - 93.2 deg
      - ss_rc_low
    * - stage_cmfb_margin (every steering state)
      - at least 50 deg
-     - 61.7 deg
-     - ss_rc_low
+     - 60.7 deg
+     - ff_hot
    * - stage_output_resistance
      - at least 50 MOhm
-     - 455 MOhm
+     - 504 MOhm
      - ff_low_supply
    * - stage_tail_match
      - at most 0.3%
-     - 0.032%
+     - 0.038%
      - ss_cold
    * - stage_headroom
      - at least 0 mV
@@ -131,22 +131,22 @@ same cells. Every row is met at every corner.
      - ff_low_supply
    * - switch_overdrive
      - at least 250 mV
-     - 320 mV
-     - ss_cold
+     - 338 mV
+     - ss_rc_low
    * - nulling_range
      - at least 5.4 mV
-     - 6.46 mV
+     - 6.56 mV
      - ff_low_supply
    * - booster_margin
      - at least 50 deg
-     - 70.1 deg
-     - ss_rc_low
+     - 70.9 deg
+     - ff_cold
    * - phase_gap (steering line to dm)
      - at least 100 ns
      - 156 ns
      - ff_cold
 
-The inner Miller loop is the closest to its target, with 52.1 deg at ff, 1.62 V and 85 C. The
+The inner Miller loop is the closest to its target, with 51.8 deg at ff, 1.62 V and 85 C. The
 same loop is judged on the whole amplifier by the row loop_phase_margin of the sign-off over the
 supply and temperature range at each corner.
 

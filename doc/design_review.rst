@@ -128,6 +128,118 @@ corners and the drawn stage, and went to a third review.
     of each bench at tt, against the sign-off run of commit 4100ab7). A dc run took 41 to 66 s
     of CPU against 78 to 112 s.
 
+Changes for the slow-settling nulling loop
+------------------------------------------
+
+Points 14 to 21 make the nulling loop slow-settling, start the whole-circuit benches from the
+integrators' settled state and cut the handover charge and the gain spread at their cause. They
+went to a one-reader review before the design work (findings G1 onwards below).
+
+14. C_AZ grows from 9 to about 22 units of 29 x 29 um a side, about 2.4 times, so that a
+    zeroing phase (nl for 27 clocks, 8.44 us) leaves at least half of an error at every corner.
+    That needs a loop time constant of at least 12.2 us at the fastest corner, against 5.3 us
+    at tt today. g_AZ stays as it is, since the nulling range leaves no room to cut it. The
+    exact count comes from convergence runs at the three corners (``make convergence-run``).
+15. Reset stays the fast mode. Both stages hold nl in reset, so each loop integrates
+    continuously, 64/27 times faster on average than in operation. No C_AZ section is switched
+    out unless the power-up run at ss_cold misses a valid output within 150 us of the supply,
+    because a switched section must come back at the integrator's own level. g_AZ is never
+    switched. The least reset time is restated from that run.
+16. The offset, dc and step benches start from the settled state. A first ngspice process of
+    the same bench run solves the reset operating point with the phase lines held static and
+    prints the nulled levels of both integrators (azp, azn, intp, intn). The transient then
+    starts with stage a amplifying straight and stage b nulling: the timing generator starts at
+    count 8 with no reset sequence, the phase lines at the operating point are those of count 8,
+    and ``.ic`` holds stage a's integrator nodes at their nulled levels for the operating point
+    only, so that point is the closed loop with stage a amplifying and its integrator held. The
+    readings move from [40, 120) us to [5, 85) us, and the step bench reads [5, 45) and
+    [85, 125) us with the step near 50 us. ``make settled-run`` (at least 1 ms, tt and ss_cold
+    sample 12) compares the bench's reading with the settled one.
+17. The tails of g_in and g_fb keep their W/L but take four times the area (L 8 um instead of
+    4 um, W doubled), which halves their current mismatch without costing top headroom. R2
+    becomes nine 5 kOhm units, three in series of three in parallel, so it has the same unit as
+    R1 and can share a common centroid with it.
+18. The handover charge is cut at its two factors: the capacitance at sop and son, which the
+    1 pF common-mode compensation capacitors dominate, and the mid_stage offset, which the
+    incoming stage meets at the Miller input. The common-mode loop is compensated where the
+    differential signal does not pass, and the mid_stage input pair grows in area. The dump
+    phase still shorts sop to son, and no phase line is added.
+19. The offset bench prints ``handover_mv``, the largest step of out - ref at a handover over
+    its runs, for a row of the project (at most 10 mV). The model bench prints ``clocked_nv``,
+    the model's white input noise of the clocked amplifier, for a row of the project (at most
+    60 nV/rtHz at every corner).
+20. The stage bench runs under 10 s, so that its 144 runs over 12 samples fit the CPU budget.
+21. The worst pair of common modes of a sign-off run is repeated at a relative tolerance of
+    1e-5 and a charge tolerance of 1e-14 C (``make cmrr-run``), and the CMRR is stated as a
+    bound where the two readings differ by more than the figure resolves.
+
+Findings on the slow-loop change
+--------------------------------
+
+One reader with no part in points 14 to 21 worked them at the worst corners before the design
+work, by hand from the netlists and documented figures and with cell testbench runs on scratch
+copies of the schematic. It ran no whole-circuit transient and no extracted stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - With only xtail_in and xtail_fb at L = 8 um and twice the width, the tails no longer
+       mirror the 4 um diode xdp: stage_headroom read -345.7 mV at ss_cold and g_in fell from
+       85.4 to 63.4 uS at ff_low_supply, with the summing-node common-mode loop lost
+     - serious
+     - G1FIX
+     - G1COVER
+   * - G2
+     - With xcc_p and xcc_n cut to 50 fF the summing-node common-mode loop kept 9.7 deg at
+       4.84 MHz (ss_cold) and 6.0 deg (ff_low_supply) with dm closed, and moving the
+       capacitance to cmc gave -1.2 deg; sop and son are the dominant pole, and no node there
+       carries the common mode without the differential signal
+     - serious
+     - xcc_p and xcc_n stay at 1 pF. The handover charge is cut through the mid_stage offset
+       (point 18)
+     - G2COVER
+   * - G3
+     - ivlng gives the operating point no value, so with the reset wrapper the operating point
+       of a settled deck would be the reset state with the main loop at a rail, and the
+       generator can reach count 8 only through reset
+     - serious
+     - The wrapper built with ``SETTLED_START`` inverts the lines of count 8 (a_in, a_op, b_zr,
+       b_nl) and loads the counter, synchroniser and line registers of count 8 directly; the
+       default build still starts from reset, which the reset test and the power-up run use
+     - ``benches/measure.py`` fails any step, offset or dc run that does not start with a_op
+       high and a_on low (``tests/test_measure.py``); ``make settled-run``
+   * - G4
+     - 22 units of C_AZ leave 48% per phase at ff_hot (MIM 12% low, g_AZ 3.5% high), under
+       the half that point 14 requires
+     - minor
+     - 28 units a side, from convergence runs of the 9-unit loop at the three corners
+       (0.21, 0.28 and 0.14 left per phase); ff_hot needs 2.84 times the capacitance
+     - ``make convergence-run``: 0.609, 0.669 and 0.535 left at tt, ss_cold and ff_hot
+       (``doc/runs.rst``)
+   * - G5
+     - At ss_cold the reset time constant grows to about 20 us, so a reset that leaves today's
+       3.8 uV at the reading needs about 110 us, and the output would be valid only at 154 us
+     - serious
+     - The specification asks for every chop period within 20 uV, not for today's residual. A
+       70 us reset leaves about 190 uV at release, which the chop average and the running loop
+       bring to 6.9 uV in the first valid chop period, so no C_AZ section is switched
+     - ``make powerup-run``: valid at 113.8 us after the supply ramp starts, chop periods 6.93,
+       3.44 and 1.86 uV (``doc/runs.rst``)
+   * - G6
+     - With the CPU that CI logged, scaled to the shorter runs, the sign-off comes to 211 to
+       215 CPU-minutes against 180: offset 73, stability 61, stage 24 at the planned 10 s,
+       model 23, noise 15, dc 10 to 14, step 3 to 5, and 129 more operating-point processes
+     - minor
+     - G6FIX
+     - ``doc/cpu.rst``, with the allotments and the CPU time of ``.ci/run``
+
 Findings on the changed plan
 ----------------------------
 

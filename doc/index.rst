@@ -39,7 +39,7 @@ sizes.
    * - null_int
      - 2
      - vdd vss inp inn outp outn ibn ibp vcmi
-     - fully differential folded-cascode integrator, C_AZ of 15 pF a side on cap_mim_m3_1, own
+     - fully differential folded-cascode integrator, C_AZ of 48 pF a side (28 units of 29 x 29 um) on cap_mim_m3_1, own
        output common-mode feedback against vcmi
    * - mid_stage
      - 1
@@ -57,7 +57,8 @@ sizes.
    * - gain_div
      - 1
      - vss top tap bot
-     - 100 res_high_po units of 5 kOhm, R1 = 99 units, R2 = 1 unit
+     - 108 res_high_po units of 5 kOhm, R1 = 99 units in series, R2 = 9 units as three in
+       series of three in parallel
 
 The top ``ip/yarrow_cfia.spice`` only wires the cells. Its ports are
 ``vdd vss inp inn ref out`` followed by the 14 phase lines
@@ -117,14 +118,37 @@ stages are zeroing (zr and nl high, every other line low). After release the cou
 n = 61, stage a follows the table and stage b stays zeroing until n = 0. The output is valid
 40 us after release.
 
+Nulling loop
+------------
+
+The nulling loop is slow-settling. Each zeroing phase holds nl for 27 clocks (8.44 us) and
+leaves 0.61 of an error at tt, 0.67 at ss_cold and 0.53 at ff_hot, a loop time constant of 17,
+21 and 13 us (``make convergence-run``, ``doc/runs.rst``). Its noise is therefore sampled over
+a bandwidth well below f_AZ/2 and the chop at 25 kHz moves it away from DC. Reset is the fast
+mode of the loop, because nl is held in reset and each loop integrates continuously, 64/27
+times faster on average than in operation. Reset must be held 70 us after the supply and bias
+are up, and the output is valid 40 us after release.
+
 Testbenches
 -----------
 
-Whole-circuit decks include ``benches/harness.spice``. It runs the timing generator through
-d_cosim on Icarus (``benches/cosim/timing_cosim.sv`` keeps the clock inside the digital
-simulation), drives the phase lines through ``sky130_fd_sc_hd__buf_2`` cells on their own
-supply, feeds the inputs through 1 kOhm and loads the output with 20 pF. The operating point is
-taken in reset and reset is released at t = 0. The step, offset and dc decks integrate with gear
+Whole-circuit decks include ``benches/harness.spice``. It drives the phase lines through
+``sky130_fd_sc_hd__buf_2`` cells on their own supply, feeds the inputs through 1 kOhm and loads
+the output with 20 pF. The timing generator runs through d_cosim on Icarus
+(``benches/cosim/timing_cosim.sv`` keeps the clock inside the digital simulation), included
+either from reset (``benches/cosim/reset.spice``) or from the settled start
+(``benches/cosim/settled.spice``).
+
+The step, offset and dc benches start from the settled state of the nulling integrators. For
+each input condition ``benches/variants.py`` first runs ``benches/hold.spice``, whose operating
+point is the reset state with both loops nulling at that condition's common mode, and reads
+both integrators' nulled levels. The bench's own deck then holds stage a's integrator nodes
+(azpa, azna, intpa, intna) at those levels with ``.ic``, which ngspice applies to the operating
+point only. With the timing generator built with ``SETTLED_START``, the phase lines at the
+operating point are those of count 8 (stage a amplifying straight, stage b nulling), so the
+operating point is the closed loop with stage a's integrator held, and the generator starts at
+count 8 with no reset sequence. The measurement checks that each run starts with a_op high and
+a_on low. The readings begin after a lead of 5 us. The step, offset and dc decks integrate with gear
 at a relative tolerance of 1e-3, a charge tolerance of 1e-13 C and a largest time step of
 100 ns. The d_cosim outputs are given a delay of 120 ns, longer than the largest time step,
 because Icarus cannot go back in time when ngspice rejects a step that it has already simulated
@@ -136,18 +160,20 @@ past.
    * - Bench
      - Runs
      - Prints
-   * - step (``benches/step.spice``)
-     - 160 us, 10 mV step at 0 V common mode at 85.08 us
-     - step_v (mean over [120, 160) us less mean over [40, 80) us), settle_us (from the step
+   * - step (``benches/variants.py step``)
+     - 125 us, 10 mV step at 0 V common mode at 50.08 us
+     - step_v (mean over [85, 125) us less mean over [5, 45) us), settle_us (from the step
        until the output last leaves 20 mV around its final value)
    * - offset (``benches/variants.py offset``)
-     - 120 us at common modes -0.1, 0 and 0.3 V, gear at reltol 1e-3 and chgtol 1e-13, one
+     - 85 us at common modes -0.1, 0 and 0.3 V, gear at reltol 1e-3 and chgtol 1e-13, one
        ngspice process each with the same seed
-     - offset_uv (one a common mode, mean over [40, 120) us referred to the input by 100),
-       cmrr_db (the lowest over the three pairs of common modes of their spacing over the
-       change of the signed offset between them), null_drift_mv
+     - offset_uv (one a common mode, mean over [5, 85) us referred to the input by 100),
+       handover_mv (one a common mode, the largest deviation of out - ref within 5 us after a
+       handover from its mean over the 1 us before), cmrr_db (the lowest over the three pairs
+       of common modes of their spacing over the change of the signed offset between them),
+       null_drift_mv
    * - dc (``benches/variants.py dc``)
-     - 120 us at 1 mV and at 9 mV, at common modes 0, -0.1 and 0.3 V
+     - 85 us at 1 mV and at 9 mV, at common modes 0, -0.1 and 0.3 V
      - gain_error_pct (one a stage and common mode, last 3 us of every window in which the
        stage drives mid_stage), transient_mv (peak deviation of out - ref from its mean at
        1 mV and 0 V), supply_ua, and ref_peak_ua and ref_charge_fc (the ref pin's current at
@@ -169,7 +195,8 @@ past.
      - block runs of the cells for the model's parameters, the model in Icarus, and the
        offset deck at 1 mV and 9 mV
      - gain_match_pct (the model's closed-loop gain against the transistors'),
-       noise_1hz_ratio (the model's input noise at 1 Hz over its white level)
+       noise_1hz_ratio (the model's input noise at 1 Hz over its white level), clocked_nv
+       (the model's white input noise of the clocked amplifier, row clocked_noise)
        (``doc/model.rst``)
    * - logic (``benches/logic.py``)
      - the timing generator around the model, and its reset test, in Icarus
@@ -179,8 +206,8 @@ past.
      - slack_ns, violations (``doc/logic.rst``)
 
 d_cosim starts its Verilog simulation once per ngspice process, so a deck can run one analysis
-only. The offset and dc benches therefore run one process per input condition, each with the
-same header and so the same mismatch sample. The noise of the clocked circuit is an estimate
+only. The step, offset and dc benches therefore run one process per input condition, each with
+the same header and so the same mismatch sample. The noise of the clocked circuit is an estimate
 from .noise, because ngspice has no periodic noise analysis and its devices are silent in a
 transient.
 
@@ -211,8 +238,8 @@ that signoff applies to a copy of the project. Each must turn its row from met t
    * - ``divider_tap_off_by_one.patch``
      - the divider's tap one unit too high, so R2 is two units and the gain 50. The model's
        gain follows, because its divider ratio comes from a block run: ``signoff sim
-       signoff/yarrow.toml model --corner tt`` on a patched copy gave 49.969 for the model and
-       49.981 for the transistors (input stages extracted)
+       signoff/yarrow.toml model --corner tt`` on a patched copy of the cells of commit 94aea7c
+       gave 49.969 for the model and 49.981 for the transistors (input stages extracted)
      - row function_tt (step bench, tt)
    * - ``startup_sense_wrong_gate.patch``
      - the start-up sense device on the pMOS diode instead of the core diode, so the injection

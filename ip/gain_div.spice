@@ -1,6 +1,8 @@
 .subckt gain_div vss top tap bot
 
-* 5 kOhm units, 2 um wide so the single R2 unit matches R1 within 0.3%
+* 5 kOhm units, 2 um wide
+* tap for a gain of 100: R1 is xr_1 to xr_99 in series, R2 is xr_100 to xr_108 as three groups of
+* three in parallel in series, so that R2 has the unit of R1 and shares its common centroid
 xr_1 top r1 vss sky130_fd_pr__res_high_po w=2 l=29.57
 xr_2 r1 r2 vss sky130_fd_pr__res_high_po w=2 l=29.57
 xr_3 r2 r3 vss sky130_fd_pr__res_high_po w=2 l=29.57
@@ -100,7 +102,15 @@ xr_96 r95 r96 vss sky130_fd_pr__res_high_po w=2 l=29.57
 xr_97 r96 r97 vss sky130_fd_pr__res_high_po w=2 l=29.57
 xr_98 r97 r98 vss sky130_fd_pr__res_high_po w=2 l=29.57
 xr_99 r98 tap vss sky130_fd_pr__res_high_po w=2 l=29.57
-xr_100 tap bot vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_100 tap r100 vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_101 tap r100 vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_102 tap r100 vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_103 r100 r101 vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_104 r100 r101 vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_105 r100 r101 vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_106 r101 bot vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_107 r101 bot vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_108 r101 bot vss sky130_fd_pr__res_high_po w=2 l=29.57
 
 * wire load estimate
 cw_tap tap vss 20f

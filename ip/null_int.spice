@@ -41,7 +41,8 @@ xcm_sense_rb cmc vcmi cmsb cmsb sky130_fd_pr__pfet_01v8_lvt w=1.55 l=2 nf=1 ad=0
 xcm_load_c cmc cmc vss vss sky130_fd_pr__nfet_01v8 w=1.93 l=4 nf=1 ad=0.5597 as=0.5597 pd=4.44 ps=4.44
 xcm_load_x cmx cmx vss vss sky130_fd_pr__nfet_01v8 w=1.93 l=4 nf=1 ad=0.5597 as=0.5597 pd=4.44 ps=4.44
 
-* C_AZ, output to the input of its own side
+* C_AZ, output to the input of its own side, 28 units for 48 pF so a zeroing phase
+* leaves at least half of an error at ff_hot
 xcaz_p1 inp outp sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcaz_p2 inp outp sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcaz_p3 inp outp sky130_fd_pr__cap_mim_m3_1 w=29 l=29
@@ -51,6 +52,25 @@ xcaz_p6 inp outp sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcaz_p7 inp outp sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcaz_p8 inp outp sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcaz_p9 inp outp sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcaz_p10 inp outp sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcaz_p11 inp outp sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcaz_p12 inp outp sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcaz_p13 inp outp sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcaz_p14 inp outp sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcaz_p15 inp outp sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcaz_p16 inp outp sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcaz_p17 inp outp sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcaz_p18 inp outp sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcaz_p19 inp outp sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcaz_p20 inp outp sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcaz_p21 inp outp sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcaz_p22 inp outp sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcaz_p23 inp outp sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcaz_p24 inp outp sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcaz_p25 inp outp sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcaz_p26 inp outp sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcaz_p27 inp outp sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcaz_p28 inp outp sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcaz_n1 inn outn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcaz_n2 inn outn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcaz_n3 inn outn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
@@ -60,6 +80,25 @@ xcaz_n6 inn outn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcaz_n7 inn outn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcaz_n8 inn outn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcaz_n9 inn outn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcaz_n10 inn outn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcaz_n11 inn outn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcaz_n12 inn outn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcaz_n13 inn outn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcaz_n14 inn outn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcaz_n15 inn outn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcaz_n16 inn outn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcaz_n17 inn outn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcaz_n18 inn outn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcaz_n19 inn outn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcaz_n20 inn outn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcaz_n21 inn outn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcaz_n22 inn outn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcaz_n23 inn outn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcaz_n24 inn outn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcaz_n25 inn outn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcaz_n26 inn outn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcaz_n27 inn outn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcaz_n28 inn outn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
 * tail cap, one C_AZ unit, keeps the cmfb loop stable while the inputs float
 xcap_tail tail vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29

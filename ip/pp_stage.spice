@@ -42,9 +42,9 @@ xgin_n fp gni ti ti sky130_fd_pr__pfet_01v8 w=301.76 l=0.5 nf=1 ad=87.5104 as=87
 xgfb_p fp gpf tf tf sky130_fd_pr__pfet_01v8 w=301.76 l=0.5 nf=1 ad=87.5104 as=87.5104 pd=604.1 ps=604.1
 xgfb_n fn gnf tf tf sky130_fd_pr__pfet_01v8 w=301.76 l=0.5 nf=1 ad=87.5104 as=87.5104 pd=604.1 ps=604.1
 
-* pair tails, 16 source units
-xtail_in tim ibp vdd vdd sky130_fd_pr__pfet_01v8 w=78.88 l=4 nf=16 ad=22.8752 as=22.8752 pd=158.34 ps=158.34
-xtail_fb tfm ibp vdd vdd sky130_fd_pr__pfet_01v8 w=78.88 l=4 nf=16 ad=22.8752 as=22.8752 pd=158.34 ps=158.34
+* pair tails, 16 source units of 8 um, since their mismatch sets most of the g_in/g_fb spread
+xtail_in tim ibp vdd vdd sky130_fd_pr__pfet_01v8 w=161.44 l=8 nf=16 ad=46.8176 as=46.8176 pd=323.46 ps=323.46
+xtail_fb tfm ibp vdd vdd sky130_fd_pr__pfet_01v8 w=161.44 l=8 nf=16 ad=46.8176 as=46.8176 pd=323.46 ps=323.46
 * tail cascodes hold the two pair currents within 0.3% over common mode
 xtcas_in ti vcp tim vdd sky130_fd_pr__pfet_01v8 w=37.11 l=1 nf=1 ad=10.7619 as=10.7619 pd=74.8 ps=74.8
 xtcas_fb tf vcp tfm vdd sky130_fd_pr__pfet_01v8 w=37.11 l=1 nf=1 ad=10.7619 as=10.7619 pd=74.8 ps=74.8
@@ -53,8 +53,8 @@ xtcas_fb tf vcp tfm vdd sky130_fd_pr__pfet_01v8 w=37.11 l=1 nf=1 ad=10.7619 as=1
 xaz_p fn azp sap sap sky130_fd_pr__pfet_01v8_lvt w=4.3 l=1 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18
 xaz_n fp azn san san sky130_fd_pr__pfet_01v8_lvt w=4.3 l=1 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18
 * g_az tails, one source unit
-xtaz_p sap ibp vdd vdd sky130_fd_pr__pfet_01v8 w=4.93 l=4 nf=1 ad=1.4297 as=1.4297 pd=10.44 ps=10.44
-xtaz_n san ibp vdd vdd sky130_fd_pr__pfet_01v8 w=4.93 l=4 nf=1 ad=1.4297 as=1.4297 pd=10.44 ps=10.44
+xtaz_p sap ibp vdd vdd sky130_fd_pr__pfet_01v8 w=10.09 l=8 nf=1 ad=2.9261 as=2.9261 pd=20.76 ps=20.76
+xtaz_n san ibp vdd vdd sky130_fd_pr__pfet_01v8 w=10.09 l=8 nf=1 ad=2.9261 as=2.9261 pd=20.76 ps=20.76
 * degeneration, five units for g_in/35 at tt, so the nulling range keeps 4.5 sigma at ff, 1.62 V, 85 C
 xr_az_1 sap raz1 vss sky130_fd_pr__res_high_po w=0.35 l=110
 xr_az_2 raz1 raz2 vss sky130_fd_pr__res_high_po w=0.35 l=110
@@ -63,16 +63,17 @@ xr_az_4 raz3 raz4 vss sky130_fd_pr__res_high_po w=0.35 l=110
 xr_az_5 raz4 san vss sky130_fd_pr__res_high_po w=0.35 l=110
 
 * fold sinks, long and wide so flicker stays under the thermal floor
-xsink_p fp ibn vss vss sky130_fd_pr__nfet_01v8 w=36.52 l=8 nf=1 ad=10.5908 as=10.5908 pd=73.62 ps=73.62
-xsink_n fn ibn vss vss sky130_fd_pr__nfet_01v8 w=36.52 l=8 nf=1 ad=10.5908 as=10.5908 pd=73.62 ps=73.62
+* 2.5% under the sources' sum, because the 8 um sources fall short of their ratio at low V_SD
+xsink_p fp ibn vss vss sky130_fd_pr__nfet_01v8 w=35.6 l=8 nf=1 ad=10.324 as=10.324 pd=71.78 ps=71.78
+xsink_n fn ibn vss vss sky130_fd_pr__nfet_01v8 w=35.6 l=8 nf=1 ad=10.324 as=10.324 pd=71.78 ps=71.78
 * fold cascodes, lvt so the gate stays below the booster sources, wide so they stay saturated at ff, 85 C
 xncas_p sop vgp fp vss sky130_fd_pr__nfet_01v8_lvt w=12.44 l=2 nf=1 ad=3.6076 as=3.6076 pd=25.46 ps=25.46
 xncas_n son vgn fn vss sky130_fd_pr__nfet_01v8_lvt w=12.44 l=2 nf=1 ad=3.6076 as=3.6076 pd=25.46 ps=25.46
 
 * cascode boosters hold each fold node at vfr, because a plain cascode under 0.4 V gives only 8 MOhm
 * booster tails, two source units
-xbt_p btp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=9.86 l=4 nf=2 ad=2.8594 as=2.8594 pd=20.3 ps=20.3
-xbt_n btn ibp vdd vdd sky130_fd_pr__pfet_01v8 w=9.86 l=4 nf=2 ad=2.8594 as=2.8594 pd=20.3 ps=20.3
+xbt_p btp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=20.18 l=8 nf=2 ad=5.8522 as=5.8522 pd=40.94 ps=40.94
+xbt_n btn ibp vdd vdd sky130_fd_pr__pfet_01v8 w=20.18 l=8 nf=2 ad=5.8522 as=5.8522 pd=40.94 ps=40.94
 * booster pairs, wide for low noise, short so the sources stay above the cascode gate
 xbin_p vgp fp btp btp sky130_fd_pr__pfet_01v8 w=29.05 l=0.5 nf=1 ad=8.4245 as=8.4245 pd=58.68 ps=58.68
 xbin_n vgn fn btn btn sky130_fd_pr__pfet_01v8 w=29.05 l=0.5 nf=1 ad=8.4245 as=8.4245 pd=58.68 ps=58.68
@@ -87,9 +88,9 @@ xbl_mn vgn bdn vss vss sky130_fd_pr__nfet_01v8 w=0.71 l=8 nf=1 ad=0.2059 as=0.20
 xcb_p vgp vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcb_n vgn vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * top sources, fixed part of three source units
-xtop_p tpp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=14.79 l=4 nf=3 ad=4.2891 as=4.2891 pd=30.16 ps=30.16
-xtop_n tpn ibp vdd vdd sky130_fd_pr__pfet_01v8 w=14.79 l=4 nf=3 ad=4.2891 as=4.2891 pd=30.16 ps=30.16
-* top sources, part steered by cmc, two units against the one-unit cmc diode
+xtop_p tpp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=30.27 l=8 nf=3 ad=8.7783 as=8.7783 pd=61.12 ps=61.12
+xtop_n tpn ibp vdd vdd sky130_fd_pr__pfet_01v8 w=30.27 l=8 nf=3 ad=8.7783 as=8.7783 pd=61.12 ps=61.12
+* top sources, part steered by cmc, two 4 um units against the one-unit cmc diode of the cmfb cell
 xtcm_p tpp cmc vdd vdd sky130_fd_pr__pfet_01v8 w=9.86 l=4 nf=2 ad=2.8594 as=2.8594 pd=20.3 ps=20.3
 xtcm_n tpn cmc vdd vdd sky130_fd_pr__pfet_01v8 w=9.86 l=4 nf=2 ad=2.8594 as=2.8594 pd=20.3 ps=20.3
 * top cascodes at the density of the tail cascodes
@@ -108,8 +109,8 @@ xso_nl_p sop nl intp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58
 xso_nl_n son nl intn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xso_dm sop dm son vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ibp diode, eight source units
-xdp ibp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=39.44 l=4 nf=8 ad=11.4376 as=11.4376 pd=79.46 ps=79.46
+* ibp diode, eight source units, at the length of every source it feeds
+xdp ibp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=80.72 l=8 nf=8 ad=23.4088 as=23.4088 pd=162.02 ps=162.02
 * ibn diode, density of the fold sinks
 xdn ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=13.28 l=8 nf=1 ad=3.8512 as=3.8512 pd=27.14 ps=27.14
 
@@ -124,7 +125,7 @@ xbcp_d vcp vcp cps vdd sky130_fd_pr__pfet_01v8 w=6.96 l=1 nf=1 ad=2.0184 as=2.01
 xbcp_s vcp ibn vss vss sky130_fd_pr__nfet_01v8 w=4.98 l=8 nf=1 ad=1.4442 as=1.4442 pd=10.54 ps=10.54
 
 * fold reference current, three source units
-xbcn_s vfr ibp vdd vdd sky130_fd_pr__pfet_01v8 w=14.79 l=4 nf=3 ad=4.2891 as=4.2891 pd=30.16 ps=30.16
+xbcn_s vfr ibp vdd vdd sky130_fd_pr__pfet_01v8 w=30.27 l=8 nf=3 ad=8.7783 as=8.7783 pd=61.12 ps=61.12
 * fold reference near 0.22 V, rising with the bias current to 0.27 V at ff, 85 C
 xr_cn_1 vfr rcn1 vss sky130_fd_pr__res_high_po w=0.35 l=28
 xr_cn_2 rcn1 rcn2 vss sky130_fd_pr__res_high_po w=0.35 l=28

@@ -40,12 +40,20 @@ def test_window_mean_refuses_a_window_outside_the_run():
         measure.window_mean(time, time, 5 * MICRO, 20 * MICRO)
 
 
+def drive_lines(time, start_high=True):
+    """a_op and a_on of stage a from a settled start: straight, other stage, crossed, other stage."""
+    quarter = [int((moment + 2.66 * MICRO) // (10 * MICRO)) % 4 for moment in time]
+    a_op = [1.8 if part == 0 and start_high else 0.0 for part in quarter]
+    a_on = [1.8 if part == 2 else 0.0 for part in quarter]
+    return a_op, a_on
+
+
 def test_step_of_one_volt_with_tau_three_us(tmp_path):
-    time = grid(160 * MICRO)
-    start = 85.1 * MICRO
+    time = grid(125 * MICRO)
+    start = 50.1 * MICRO
     source = [0.0 if moment < start else 0.01 for moment in time]
     out = exponential_step(time, start, 1.0, 3 * MICRO)
-    write(tmp_path / "step.txt", time, [out, [0.2] * len(time), source])
+    write(tmp_path / "step1.txt", time, [out, [0.2] * len(time), source, *drive_lines(time)])
     figures = dict(measure.step_figures(tmp_path))
     assert figures["step_v"] == pytest.approx(1.0, abs=1e-4)
     # 1 V into a 20 mV band takes ln(50) time constants
@@ -58,11 +66,13 @@ def test_settling_counts_a_late_glitch():
     assert measure.settle_time(time, out, 10 * MICRO, 1.0, 0.02) * 1e6 == pytest.approx(51, abs=0.06)
 
 
-def write_offsets(folder, offsets):
-    time = grid(120 * MICRO)
+def write_offsets(folder, offsets, kick=0.0, start_high=True):
+    time = grid(85 * MICRO)
     for index, offset in enumerate(offsets, start=1):
-        out = [0.2 + 100 * offset] * len(time)
-        write(folder / f"offset{index}.txt", time, [out, [0.2] * len(time)] + [[0.5] * len(time)] * 4)
+        # a kick of the given height from 0.2 to 0.7 us after each handover of the second run
+        since = [(moment + 2.66 * MICRO) % (10 * MICRO) for moment in time]
+        out = [0.2 + 100 * offset + (kick if index == 2 and 0.2 * MICRO <= part < 0.7 * MICRO else 0.0) for part in since]
+        write(folder / f"offset{index}.txt", time, [out, [0.2] * len(time)] + [[0.5] * len(time)] * 4 + list(drive_lines(time, start_high)))
 
 
 def cmrr_of(folder, offsets):
@@ -110,12 +120,31 @@ def test_offset_garbled_common_mode_fails(tmp_path):
     assert measure.main(["offset", "--dir", str(tmp_path)]) == 1
 
 
+def test_handover_step_is_the_largest_kick(tmp_path):
+    write_offsets(tmp_path, [1e-6, 2e-6, 3e-6], kick=0.004)
+    steps = [value for name, value in measure.offset_figures(tmp_path, [-0.1, 0.0, 0.3]) if name == "handover_mv"]
+    assert steps == pytest.approx([0.0, 4.0, 0.0], abs=1e-6)
+
+
+def test_handover_step_needs_a_handover():
+    time = grid(85 * MICRO)
+    wave = {"out": [0.2] * len(time), "ref": [0.2] * len(time), "a_op": [1.8] * len(time), "a_on": [0.0] * len(time)}
+    with pytest.raises(measure.MeasureError):
+        measure.handover_step(time, wave)
+
+
+def test_offset_run_must_start_settled(tmp_path):
+    write_offsets(tmp_path, [1e-6, 2e-6, 3e-6], start_high=False)
+    with pytest.raises(measure.MeasureError):
+        measure.offset_figures(tmp_path, [-0.1, 0.0, 0.3])
+
+
 def test_null_drift_is_the_largest_change(tmp_path):
-    time = grid(120 * MICRO)
+    time = grid(85 * MICRO)
     for index in (1, 2, 3):
         drift = [0.5 + (0.003 if index == 2 and moment > 60 * MICRO else 0.0) for moment in time]
         flat = [0.5] * len(time)
-        write(tmp_path / f"offset{index}.txt", time, [[0.2] * len(time), [0.2] * len(time), flat, drift, flat, flat])
+        write(tmp_path / f"offset{index}.txt", time, [[0.2] * len(time), [0.2] * len(time), flat, drift, flat, flat, *drive_lines(time)])
     assert dict(measure.offset_figures(tmp_path, [-0.1, 0.0, 0.3]))["null_drift_mv"] == pytest.approx(3.0, rel=1e-6)
 
 

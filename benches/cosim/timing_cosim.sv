@@ -11,10 +11,36 @@ module timing_cosim (
 
   always #156.25 clk = ~clk;
 
-  // The bridge may hold rst_n low from time zero without an edge, which would leave
-  // the asynchronous reset unseen. A power-on pulse makes that edge.
+  logic        reset_n;
+  logic [13:0] lines;
+
+  timing_gen generator (.clk(clk), .rst_n(reset_n), .ph(lines));
+
+  // ivlng delivers nothing to the operating point, where every output reads 0. The
+  // lines that are high at the start therefore leave inverted, and the deck inverts
+  // them back with ~ on their nodes, so the operating point sees the starting state.
+`ifdef SETTLED_START
+  // The run starts inside count 8, with stage a amplifying straight (a_in a_op) and
+  // stage b nulling (b_zr b_nl), as the settled operating point of the deck does. The
+  // counter is loaded directly and rst_n is not used, so no reset sequence runs.
+  localparam logic [13:0] HIGH_AT_START = 14'b10000100010001;
+
+  assign reset_n = 1'b1;
+
+  initial begin
+    generator.sync     = 2'b11;
+    generator.count    = 6'd8;
+    generator.joined_b = 1'b1;
+    generator.early    = HIGH_AT_START;
+    generator.late     = HIGH_AT_START;
+  end
+`else
+  // The lines high in reset are a_zr a_nl b_zr b_nl. The bridge may hold rst_n low from
+  // time zero without an edge, which would leave the asynchronous reset unseen, so a
+  // power-on pulse makes that edge.
+  localparam logic [13:0] HIGH_AT_START = 14'b10000101000010;
+
   logic powered;
-  logic reset_n;
 
   initial begin
     powered = 1'b0;
@@ -22,17 +48,8 @@ module timing_cosim (
   end
 
   assign reset_n = rst_n & powered;
+`endif
 
-  logic [13:0] lines;
-
-  timing_gen generator (.clk(clk), .rst_n(reset_n), .ph(lines));
-
-  // ivlng delivers nothing to the operating point, where every output reads 0. The
-  // lines that are high in reset (a_zr a_nl b_zr b_nl) therefore leave inverted, and
-  // the deck inverts them back with ~ on their nodes, so the operating point sees the
-  // reset state.
-  localparam logic [13:0] HIGH_IN_RESET = 14'b10000101000010;
-
-  assign ph = lines ^ HIGH_IN_RESET;
+  assign ph = lines ^ HIGH_AT_START;
 
 endmodule

@@ -2,6 +2,7 @@ yarrow-sense power-up from 0 V with reset held, then released
 
 * runs.py adds the offset bench's .options line, so every run keeps its tolerance
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/cosim/reset.spice
 .include $ROOT/ip/yarrow_cfia.spice
 * phase lines leave 120 ns after their clock edge, longer than the largest time step
 .model timing d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/timing_cosim.vvp"] delay=120n

@@ -16,7 +16,7 @@ def rows(tables):
         mos("xcm_load_*", "nfet_01v8", l=4, gm_id=14, i_d=1e-6, tables=tables, reason="cmfb diodes, 1 uA"),
         mos("xcasc_*", "nfet_01v8", l=1, gm_id=22, i_d=1.5e-6, tables=tables, reason="fold cascodes, weak inversion for a low saturation voltage"),
         fixed("xvcas_diode", "nfet_01v8", w=1.2, l=8, reason="cascode gate diode, set in simulation for fold nodes near 0.15 V, narrow-width threshold shift is outside the tables"),
-        fixed("xcaz_*", "cap_mim_m3_1", w=29, l=29, reason="C_AZ unit, 9 a side for 15 pF"),
+        fixed("xcaz_*", "cap_mim_m3_1", w=29, l=29, reason="C_AZ unit, 28 a side for 48 pF, at least half of an error left per zeroing phase"),
         fixed("xcap_tail", "cap_mim_m3_1", w=29, l=29,
               reason="tail cap, one C_AZ unit, output common-mode load while the inputs float"),
     ]

@@ -7,7 +7,9 @@ UNIT_CURRENT = 0.625e-6
 TOP_CURRENT = 3.125e-6
 AZ_CURRENT = UNIT_CURRENT
 CMC_CURRENT = 2 * UNIT_CURRENT
-SINK_CURRENT = 2 * PAIR_CURRENT + AZ_CURRENT + TOP_CURRENT
+# the 8 um sources fall 1.5 to 4% short of their ratio at the 0.2 to 0.3 V that they get, so the
+# sinks take 2.5% less than the sources' sum, which keeps the cmc part near the middle of its range
+SINK_CURRENT = 0.975 * (2 * PAIR_CURRENT + AZ_CURRENT + TOP_CURRENT)
 BIAS_CURRENT = 5e-6
 SHIFT_CURRENT = 1.875e-6
 
@@ -21,8 +23,11 @@ def units(name, unit, current, reason):
 def rows(tables):
     pair = mos("xgin_*", "pfet_01v8", l=0.5, gm_id=17.8, i_d=PAIR_CURRENT, tables=tables,
                reason="g_in, 151 um2, 0.5 um so gm holds within 0.3% over the V_SD that the common mode sets")
-    unit = mos("unit", "pfet_01v8", l=4.0, gm_id=13, i_d=UNIT_CURRENT, tables=tables,
-               reason="pMOS source unit, 5 um wide so every mirror ratio holds")
+    unit = mos("unit", "pfet_01v8", l=8.0, gm_id=13, i_d=UNIT_CURRENT, tables=tables,
+               reason="pMOS source unit, 8 um long for half the tail mismatch of a 4 um unit")
+    # the cmc part mirrors the 4 um diode of the cmfb cell, so it keeps that length
+    cmc_unit = mos("cmc unit", "pfet_01v8", l=4.0, gm_id=13, i_d=UNIT_CURRENT, tables=tables,
+                   reason="pMOS source unit of the cmfb cell")
     cascode = mos("xtcas_*", "pfet_01v8", l=1.0, gm_id=15, i_d=2 * PAIR_CURRENT, tables=tables,
                   reason="tail cascode, 0.3% tail match over common mode")
     sink = mos("xsink_*", "nfet_01v8", l=8.0, gm_id=12, i_d=SINK_CURRENT, tables=tables,
@@ -41,9 +46,9 @@ def rows(tables):
               reason="g_az degeneration in five units, g_in/35 at tt and linear over the nulling range"),
 
         # pMOS sources, all from one unit
-        units("xtcm_*", unit, CMC_CURRENT, "top source, part steered by cmc, twice the cmc diode"),
-        units("xdp", unit, BIAS_CURRENT, "ibp diode"),
-        units("xtail_*", unit, 2 * PAIR_CURRENT, "pair tail, 10 uA"),
+        units("xtcm_*", cmc_unit, CMC_CURRENT, "top source, part steered by cmc, twice the cmc diode"),
+        units("xdp", unit, BIAS_CURRENT, "ibp diode, at the length of every source it feeds"),
+        units("xtail_*", unit, 2 * PAIR_CURRENT, "pair tail, 10 uA, 1291 um2 for the g_in/g_fb match"),
         units("xtaz_*", unit, AZ_CURRENT, "g_az tail"),
         units("xtop_*", unit, TOP_CURRENT - CMC_CURRENT, "top source, fixed part"),
         units("xbcn_s", unit, SHIFT_CURRENT, "fold reference current"),

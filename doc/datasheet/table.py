@@ -30,6 +30,8 @@ SOURCES = {
     "flow_slack": "routed timing generator (OpenROAD)",
     "flow_violations": "routed timing generator (OpenROAD)",
     "gain_ratio": "extracted stage",
+    "clocked_noise": "model, parameters from block runs",
+    "handover": "transistors, input stages extracted",
 }
 
 # rows of commands with no analog corner, whose place the sign-off gives as tt
@@ -41,9 +43,11 @@ WHERE = {
 }
 
 
-def rows_of(limits):
-    """Row names by their 'about' text, in the order of the limits file."""
+def rows_of(limits, config=None):
+    """Row names by their 'about' text, in the order of the limits file, then the configuration's own rows."""
     spec = tomllib.loads(limits.read_text())["spec"]
+    if config is not None and config.exists():
+        spec = spec + tomllib.loads(config.read_text()).get("spec", [])
     return {row["about"]: row for row in spec}
 
 
@@ -97,7 +101,7 @@ def main(argv=None):
         for pair in args.tables:
             config, _, path = pair.partition("=")
             limits = ROOT / "signoff" / f"{config}.limits.toml"
-            rows = rows_of(limits)
+            rows = rows_of(limits, ROOT / "signoff" / f"{config}.toml")
             table = read_table(pathlib.Path(path), rows)
             for row in rows.values():
                 if row["name"] not in table:

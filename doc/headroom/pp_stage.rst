@@ -1,7 +1,7 @@
 pp_stage headroom
 =================
 
-The stage stacks at most three devices between the rails in every branch. The pair tails are a pMOS source and a pMOS cascode above the input pair, and the fold branch is an nMOS sink and a boosted nMOS cascode below the output, whose common mode is held at vvg (4.5/18 of the supply, 0.405 V at 1.62 V). The figures below come from the headroom run of ``doc/headroom.rst``, with the bias cell's own currents (3.2 uA a pair device at ss_cold and 6.6 uA at ff_low_supply) and the divider's vvg and vcmi. Each entry is the worst of the input common modes -0.1 and 0.31 V and of both chop states in amplification.
+The stage stacks at most three devices between the rails in every branch. The pair tails are a pMOS source and a pMOS cascode above the input pair, and the fold branch is an nMOS sink and a boosted nMOS cascode below the output, whose common mode is held at vvg (4.5/18 of the supply, 0.405 V at 1.62 V). The figures below come from the headroom run of ``doc/headroom.rst``, with the bias cell's own currents (3.1 uA a pair device at ss_cold and 6.5 uA at ff_low_supply) and the divider's vvg and vcmi. Each entry is the worst of the input common modes -0.1 and 0.31 V and of both chop states in amplification.
 
 Input pair flavour
 ------------------
@@ -30,30 +30,30 @@ Only the p-side copy of each symmetric pair is listed. The n side is read too an
 ========  =====  ======  ============  ==============  ==================  ====================
 Device    Drain  Source  ss_cold V_DS  ss_cold margin  ff_low_supply V_DS  ff_low_supply margin
 ========  =====  ======  ============  ==============  ==================  ====================
-xtail_in  tim    vdd     0.169         +0.081          0.318               +0.168
-xtcas_in  ti     tim     0.161         +0.087          0.287               +0.162
-xgin_p    fn     ti      0.722         +0.686          0.333               +0.276
-xtail_fb  tfm    vdd     0.170         +0.081          0.318               +0.169
-xtcas_fb  tf     tfm     0.267         +0.193          0.393               +0.268
-xgfb_p    fp     tf      1.023         +0.987          0.633               +0.576
-xtaz_p    sap    vdd     0.521         +0.433          0.867               +0.717
-xaz_p     fn     sap     0.939         +0.884          0.478               +0.362
-xsink_p   fp     vss     0.160         +0.061          0.275               +0.076
-xncas_p   sop    fp      0.247         +0.198          0.150               +0.055
-xtop_p    tpp    vdd     0.175         +0.087          0.325               +0.176
-xtcm_p    tpp    vdd     0.175         +0.089          0.325               +0.181
-xpcas_p   sop    tpp     1.037         +0.965          0.870               +0.747
-xbt_p     btp    vdd     0.463         +0.375          0.621               +0.472
-xbin_p    vgp    btp     0.438         +0.401          0.227               +0.168
-xbrf_p    bdp    btp     0.354         +0.317          0.186               +0.127
-xbl_mp    vgp    vss     0.718         +0.554          0.772               +0.469
-xbl_dp    bdp    vss     0.803         +0.639          0.813               +0.510
+xtail_in  tim    vdd     0.171         +0.086          0.319               +0.173
+xtcas_in  ti     tim     0.161         +0.088          0.287               +0.162
+xgin_p    fn     ti      0.719         +0.682          0.331               +0.274
+xtail_fb  tfm    vdd     0.172         +0.087          0.319               +0.174
+xtcas_fb  tf     tfm     0.267         +0.195          0.393               +0.269
+xgfb_p    fp     tf      1.019         +0.983          0.631               +0.574
+xtaz_p    sap    vdd     0.522         +0.438          0.867               +0.722
+xaz_p     fn     sap     0.936         +0.882          0.476               +0.361
+xsink_p   fp     vss     0.162         +0.063          0.276               +0.078
+xncas_p   sop    fp      0.224         +0.174          0.181               +0.088
+xtop_p    tpp    vdd     0.174         +0.089          0.329               +0.183
+xtcm_p    tpp    vdd     0.174         +0.083          0.329               +0.193
+xpcas_p   sop    tpp     1.060         +0.987          0.833               +0.713
+xbt_p     btp    vdd     0.463         +0.378          0.620               +0.475
+xbin_p    vgp    btp     0.435         +0.398          0.230               +0.172
+xbrf_p    bdp    btp     0.357         +0.320          0.189               +0.130
+xbl_mp    vgp    vss     0.722         +0.560          0.770               +0.468
+xbl_dp    bdp    vss     0.800         +0.638          0.811               +0.510
 xbcp_s    vcp    vss     0.235         +0.140          0.230               +0.032
 xbcp_d    vcp    cps     1.204         +1.134          1.061               +0.939
-xbcn_s    vfr    vdd     1.460         +1.372          1.346               +1.196
+xbcn_s    vfr    vdd     1.459         +1.374          1.344               +1.199
 ========  =====  ======  ============  ==============  ==================  ====================
 
-At ss_cold with a 0.31 V input the tail node sits at 1.290 V, so V_SG = 0.98 V and the tail stack has 0.33 V, split as 0.169 V over the tail source and 0.161 V over its cascode. At ff_low_supply with a -0.1 V input the tail node sits at 0.608 V and the fold node at 0.275 V, which leaves the input device 0.334 V. The fold node is held at the reference vfr (I R of ``xr_cn_*``) by the cascode boosters. vfr follows the bias current, from 0.16 V at ss_cold to 0.27 V at ff_low_supply, and the fold sink keeps at least 0.062 V and the nMOS cascode 0.055 V of margin.
+At ss_cold with a 0.31 V input the tail node sits at 1.288 V, so V_SG = 0.98 V and the tail stack has 0.33 V, split as 0.171 V over the tail source and 0.161 V over its cascode. At ff_low_supply with a -0.1 V input the tail node sits at 0.607 V and the fold node at 0.276 V, which leaves the input device 0.331 V. The fold node is held at the reference vfr (I R of ``xr_cn_*``) by the cascode boosters. vfr follows the bias current, from 0.16 V at ss_cold to 0.27 V at ff_low_supply, and the fold sink keeps at least 0.063 V and the nMOS cascode 0.088 V of margin.
 
 With vvg at 4/18 of the supply (0.36 V at 1.62 V) the fold cascode had 0.054 V across it at ff, 85 C and 1.62 V, below its saturation voltage, and the output resistance of the stage fell to 1.7 MOhm. vvg is now 4.5/18 of the supply, the fold reference resistors are 28 um long instead of 32 um, and the cascodes are 12.44 um wide instead of 7.55 um (``doc/notes/fold-cascode-room.rst``).
 
@@ -65,17 +65,19 @@ Windows
 ==================================  ==============  ==============
 Quantity                            ss_cold         ff_low_supply
 ==================================  ==============  ==============
-output common mode (V)              0.408           0.425
-fold node (V)                       0.160           0.275
-g_in tail node (V)                  0.883 to 1.290  0.608 to 1.015
-current of one input device (uA)    3.20            6.58
-output resistance, one side (MOhm)  967             272
-stage supply current (uA)           26.1            53.0
+output common mode (V)              0.386           0.457
+fold node (V)                       0.162           0.276
+g_in tail node (V)                  0.881 to 1.288  0.607 to 1.014
+current of one input device (uA)    3.07            6.48
+output resistance, one side (MOhm)  907             442
+stage supply current (uA)           25.6            52.1
 ==================================  ==============  ==============
+
+The cmfb loop leaves the output common mode 19 mV below vvg at ss_cold and 52 mV above it at ff_low_supply. The 8 um pMOS sources fall short of their unit ratio by 1.5 to 4% at the low V_SD that they get, and the fold sinks are sized 2.5% under the sources' sum to center the cmc part of the top sources (``doc/notes/source-unit-shortfall.rst``).
 
 The output resistance is read with every steering switch open and the main loop kept at its operating point through 1e14 H, at 10 Hz, and is half the differential figure. The stage supply current is read on the stage's own supply line in amplification, at the bias cell's own current.
 
-The booster and cmfb loops were read with the block testbenches at ideal 5 uA bias (``signoff sim benches/blocks/blocks.toml pp_stage_boost --corner CORNER`` and ``pp_stage``, schematic, ss_cold and ff_low_supply). The booster loops cross at 2.03 to 2.21 MHz with at least 71.6 deg of margin, below the fold node pole (at least 12.0 MHz), and the cmfb loop keeps at least 62.8 deg.
+The booster and cmfb loops were read with the block testbenches at ideal 5 uA bias (``signoff sim benches/blocks/blocks.toml pp_stage_boost --corner CORNER`` and ``pp_stage``, schematic, ss_cold and ff_low_supply). The booster loops cross at 1.95 to 2.30 MHz with at least 72.6 deg of margin, below the fold node pole (at least 13.1 MHz), and the cmfb loop keeps at least 61.1 deg.
 
 Nulling range
 -------------
@@ -112,13 +114,13 @@ xsi_inp_n  crossed            0.360               0.560
 xsi_fb_n   crossed            0.487               0.686
 xsi_inn_p  crossed, zeroing   0.363               0.563
 xsi_ref_p  crossed, zeroing   0.493               0.692
-xso_op_p   straight           0.321               0.463
-xso_op_n   straight           0.320               0.462
-xso_on_p   crossed            0.320               0.462
-xso_on_n   crossed            0.321               0.463
-xso_nl_p   zeroing            0.320               0.463
-xso_nl_n   zeroing            0.320               0.463
-xso_dm     dump               0.320               0.463
+xso_op_p   straight           0.345               0.426
+xso_op_n   straight           0.345               0.426
+xso_on_p   crossed            0.345               0.426
+xso_on_n   crossed            0.345               0.426
+xso_nl_p   zeroing            0.345               0.426
+xso_nl_n   zeroing            0.345               0.426
+xso_dm     dump               0.345               0.426
 =========  =================  ==================  ========================
 
 The input switches are minimum nMOS (0.42 um by 0.15 um) and their gate drivers are 4 um long, so each edge takes a few nanoseconds (``doc/notes/ref-kick.rst``).
