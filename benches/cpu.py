@@ -21,7 +21,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # bench: the deck, under the run's spec folder, that stands for one run of it
 BENCHES = {
-    "step": "step/tt/run.sp",
+    "step": "step/tt/step1/run.sp",
     "offset": "offset/tt_sample_1/offset1/run.sp",
     "dc": "dc/tt/dc1/run.sp",
     "stability": "stability/tt_temp_-40_vdd_1.62/run.sp",
@@ -58,6 +58,8 @@ def copy_run(deck, folder, schematic):
     (folder / "cells_under_test.spice").write_text(schematic_cells(cells) if schematic else cells)
     text = INCLUDE.sub(".include cells_under_test.spice", text, count=1)
     (folder / deck.name).write_text(text)
+    # the sign-off runs ngspice on one thread; without this file it may take more
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
 
 
 def run_together(deck, count, work, schematic):
@@ -93,7 +95,8 @@ def main(argv=None):
 
     print(f"{'bench':10} {'stage':10} {'alone_s':>8} {'together_s':>10} {'wall_s':>7}", flush=True)
     for bench in args.benches:
-        decks = list(pathlib.Path(args.run).glob(f"**/spec/{BENCHES[bench]}"))
+        # the planted faults keep their own spec folders below the run, so only the run's own counts
+        decks = [deck for deck in [pathlib.Path(args.run) / "spec" / BENCHES[bench]] if deck.exists()]
         if len(decks) != 1:
             raise RuntimeError(f"{bench}: expected one deck {BENCHES[bench]} under {args.run}, found {len(decks)}")
         for schematic in (True, False):

@@ -1,6 +1,137 @@
 Run times
 =========
 
+CI must finish within 30 minutes on 8 cores and within 180 CPU-minutes (user and system time of
+``.ci/run``), because a later machine may have 2 cores and CI stops at 120 minutes. Each part of
+the run has an allotment below, and the allotments sum to 164 CPU-minutes.
+
+The run of ``.ci/run`` in a fresh clone of commit 1a3fc06 with an empty HOME took 21.3 minutes
+of wall time on 8 cores, 132.0 minutes of user and 3.7 minutes of system time (135.8
+CPU-minutes, rc 0). On 2 cores the same CPU time needs about 68 minutes. signoff does not
+record the CPU time of each bench, so the column of estimates multiplies the CPU time of one
+run with eight side by side, measured by ``make cpu`` on that run's decks (table below), by the
+runs a bench makes, and takes the model bench's own log of its CPU. The estimates add up to
+about 129 CPU-minutes, and the rest of the measured total is the build, the tests and the
+runs' operating-point processes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Runs in the CI run
+     - CPU a run, eight side by side
+     - Estimate
+     - Allotment
+   * - offset
+     - 108 transients of 85 us, each after a reset operating point
+     - 39.4 s
+     - 71 min
+     - 80 min
+   * - model
+     - 3 corners
+     - block runs 74 to 100 s, transistor runs 60 to 68 s, model noise 186 to 188 s
+     - 17 min
+     - 20 min
+   * - dc
+     - 18 transients of 85 us
+     - 32.9 s
+     - 10 min
+     - 12 min
+   * - stability
+     - 12
+     - 38.2 s
+     - 8 min
+     - 12 min
+   * - stage (``signoff/pp_stage.toml``)
+     - 48 (12 samples at four supply and temperature points, at tt)
+     - about 8 s
+     - 6 min
+     - 10 min
+   * - noise
+     - 12
+     - 11.8 s
+     - 2.4 min
+     - 5 min
+   * - step
+     - 3 transients of 125 us
+     - 53.5 s
+     - 2.7 min
+     - 4 min
+   * - startup
+     - 12
+     - 2.1 s
+     - 0.4 min
+     - 2 min
+   * - logic and flow
+     - one command each
+     - 
+     - about 3 min
+     - 6 min
+   * - planted faults
+     - 4
+     - 
+     - about 3 min
+     - 5 min
+   * - build, unit and Icarus tests, DRC, LVS and extraction
+     - 
+     - 
+     - about 5 min
+     - 8 min
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Schematic alone
+     - Schematic, eight side by side
+     - Extracted alone
+     - Extracted, eight side by side
+   * - step
+     - 16.8 s
+     - 18.4 s
+     - 39.8 s
+     - 53.5 s
+   * - offset
+     - 11.2 s
+     - 13.2 s
+     - 32.1 s
+     - 39.4 s
+   * - dc
+     - 10.7 s
+     - 12.5 s
+     - 26.7 s
+     - 32.9 s
+   * - stability
+     - 17.0 s
+     - 17.9 s
+     - 33.0 s
+     - 38.2 s
+   * - noise
+     - 3.4 s
+     - 3.6 s
+     - 10.7 s
+     - 11.8 s
+   * - startup
+     - 1.8 s
+     - 2.0 s
+     - 1.9 s
+     - 2.1 s
+
+``make cpu`` ran while ``make cmrr-run`` used one more core, and it now runs every copy on one
+thread as the sign-off does. The offset, dc and step figures are the transient alone, without
+the reset operating point that comes before it (about 3 s). Against the run of commit 02209a4
+the cost fell because the benches start from the settled state (85 us in place of 120 us, 125
+in place of 160 us), the transients use KLU, and the stage, stability and noise benches solve
+fewer operating points (``noopiter``, ``itl2=15``, the one-point AC read without a separate
+operating point). The stage bench fell from 37 s to 8 s a run, the stability bench from 101 s to
+35 s and the noise bench from 33 s to 15 s alone, each with its figures unchanged on the same
+netlist (to 1.6e-6 percentage points, to the printed digits of every margin, and to 4e-10 of the
+noise densities). KLU took 36 to 41% off an offset transient on the extracted stages and moved
+its reading by 0.001 uV, and a 1 uV read-back with it read 1.006 uV.
+
+Earlier measurements
+--------------------
+
 The figures below are a benchmark, not a timed test. Each is the CPU time (user and system) of
 one ngspice run on one thread at the typical corner, on the 8-core machine that also runs CI,
 measured by ``make cpu`` (``benches/cpu.py``) on the decks of the sign-off run that ``.ci/run``

@@ -135,11 +135,18 @@ so every handover breaks before it makes by 156 ns.
      - toggles at n = 48
      - toggles at n = 16
 
-In reset both stages are zeroing and the main loop is open. Reset must be held for at least
-40 us after the supply and the bias are up, so both nulling loops settle from a discharged
-C_AZ, and the output is valid 40 us after release. Both times come from the power-up run at
-ss_cold (``make powerup-run``, ``doc/runs.rst``), which starts from 0 V with every C_AZ
-discharged and reads 0.55 uV of offset over the first two chop periods after 40 us.
+In reset both stages are zeroing and the main loop is open. Reset is the fast mode of the
+nulling loops, because nl is held and each loop integrates continuously. Reset must be held
+for at least 70 us after the supply and the bias are up, so both nulling loops settle from a
+discharged C_AZ, and the output is valid 40 us after release. Both times come from the power-up
+run at ss_cold (``make powerup-run``, ``doc/runs.rst``, schematic), which starts from 0 V with
+every C_AZ discharged and 4.5 mV written into both stages, and reads at most 6.80 uV in each of
+the three chop periods from 117.1 us after the supply ramp starts.
+
+In operation the nulling loops are slow-settling. A zeroing phase leaves 0.61 (tt), 0.67
+(ss_cold) and 0.53 (ff_hot) of an error, so a change of the raw offset, for example with
+temperature, is followed within a few auto-zeroing periods while the loops' noise stays
+below f_AZ/2 (``make convergence-run``, schematic).
 
 Figures
 -------
@@ -164,35 +171,50 @@ Beside the rows, the same runs give these figures.
      - Value
      - Source
    * - DRC and LVS of the drawn stage
-     - 0 DRC errors (KLayout deck and Magic's full rules); LVS match of 93 devices and 24 ports
+     - 0 DRC errors (KLayout deck and Magic's full rules); LVS match
      - ``signoff/pp_stage.toml``, same run
    * - Area of the drawn stage
-     - 29,167 um2
+     - 52,958 um2
      - ``signoff/pp_stage.toml``, same run
+   * - C_AZ
+     - 48 pF a side, 28 units of 29 x 29 um of cap_mim_m3_1, about 23,500 um2 a side and
+       94,000 um2 for the two integrators
+     - ``ip/null_int.spice``
    * - Current pulse into ref at each input-switch edge
-     - at most 1.55 uA peak and 1.65 fC per edge (ff_hot); 1.08 uA and 1.31 fC at tt
+     - at most 1.18 uA peak and 1.68 fC per edge (ff_hot); 0.98 uA and 1.33 fC at tt
      - dc bench, same run, input stages extracted
    * - Least reset time after supply and bias are up; time from release to a valid output
-     - 40 us; 40 us
+     - 70 us; 40 us
      - ``make powerup-run`` at ss_cold (``doc/runs.rst``), schematic
-   * - White input noise of the clocked amplifier
-     - 60.6 nV/rtHz from 100 Hz to 1 kHz, 61.5 nV/rtHz from 0.5 to 2 Hz (spectrum record,
-       ``make model-records``); the .noise estimate of one phase is 46.6 nV/rtHz at tt
-     - model, tt (``doc/model.rst``)
+   * - Share of an error left by a zeroing phase
+     - 0.609 (tt), 0.671 (ss_cold), 0.533 (ff_hot)
+     - ``make convergence-run`` (``doc/runs.rst``), schematic
+   * - White input noise of the clocked amplifier, and its parts at tt
+     - 54.0 (tt), 54.7 (ss_cold) and 50.2 (ff_hot) nV/rtHz; at tt 47.7 thermal, 16.3 from the
+       nulling loop and 21.2 of flicker folded from the chop frequency, in power
+     - model bench, same run; the split from two noise runs of the model at tt
+       (``doc/model.rst``)
+   * - Largest step of out - ref at a handover, 12 samples a corner
+     - 2.35 (tt), 2.62 (ss_cold) and 2.15 (ff_hot) mV
+     - offset bench, same run, input stages extracted
+   * - CMRR of the sample with the lowest figure, at a tight tolerance
+     - 151.2 dB at reltol 1e-5 against 137.4 dB at the bench's tolerance (ss_cold sample 5);
+       the figure is resolution-limited and stated as at least 124 dB
+     - ``make cmrr-run`` (``doc/runs.rst``), input stages extracted
    * - Closed-loop gain of the model and the transistors at tt
-     - 99.9387 (model) and 99.9473 (transistors)
+     - 99.9365 (model) and 99.9451 (transistors)
      - model bench, same run
    * - Integral nonlinearity over 0 to 10 mV at tt
      - 3.06 ppm of full scale
-     - model (``make model-records``, ``doc/model.rst``)
+     - model (``make model-records``, ``doc/model.rst``), on the former 9-unit C_AZ
 
 The noise row holds the .noise estimate of one amplification phase, which is met at every
-corner. The model, which samples and chops the stages' noise as the phases do, puts the white
-input noise of the clocked amplifier near 61 nV/rtHz at tt, at the specification's 60 nV/rtHz,
-where .noise of one phase gives 46.6 nV/rtHz. The model's spectrum was recorded at tt only.
-The fast nulling loop (21% of its input left a zeroing phase) carries its sampled noise up to the
-chop frequency, where the chopping folds it to DC (``doc/design_review.rst``, finding M1). The
-model's spectrum is flat down to 0.2 Hz, so chopping leaves no 1/f noise.
+corner. The model, which samples and chops the stages' noise as the phases do, gives the white
+input noise of the clocked amplifier (row clocked_noise), at most 54.7 nV/rtHz. The slow
+nulling loop keeps its sampled noise below f_AZ/2, and the larger part of the excess over the
+thermal floor is now the stage's flicker folded from the chop frequency. The model's spectrum
+and transfer records were made on the former, fast nulling loop and are not repeated here
+(``doc/model.rst``).
 
 Plots
 -----
@@ -211,7 +233,7 @@ Plots
      - ``spec/values.csv`` of the run above
    * - ``plots/model_noise.png``, ``plots/model_transfer.png``
      - ``doc/plots/plot_model.py``
-     - ``make model-records`` (``doc/model.rst``)
+     - ``make model-records`` (``doc/model.rst``) on the former 9-unit C_AZ
    * - ``plots/pp_stage_layout.png``
      - ``doc/plots/plot_layout.py``
      - ``build/layout/pp_stage.gds``

@@ -53,8 +53,11 @@ Serious findings
      - Reset leaves the main loop open and 20 us after release 8 to 13 mV of recovery remain
        at ss_cold
      - serious
-     - Every whole-circuit bench reads from 40 us after release
-     - Windows in ``benches/measure.py``, checked by ``tests/test_measure.py``
+     - Every whole-circuit bench read from 40 us after release. Since point 16 the step,
+       offset and dc benches start from the closed loop with the integrators at their nulled
+       levels and read from 5 us, and the power-up run reads from 40 us after release
+     - Windows in ``benches/measure.py``, checked by ``tests/test_measure.py``;
+       ``make settled-run`` and ``make powerup-run``
    * - R6
      - 108 offset transients at 90 s each exceed the CPU budget
      - serious
@@ -64,7 +67,8 @@ Serious findings
    * - R7
      - A 100 us step run averages the settling tail into step_v
      - serious
-     - 160 us run, windows [40, 80) and [120, 160) us, step near 85 us
+     - 160 us run, windows [40, 80) and [120, 160) us, step near 85 us; since point 16 a
+       125 us run from the settled state, windows [5, 45) and [85, 125) us, step near 50 us
      - ``benches/step.spice``; ``tests/test_measure.py`` checks step_v and settle_us on a
        known exponential
    * - R8
@@ -194,8 +198,14 @@ copies of the schematic. It ran no whole-circuit transient and no extracted stag
        mirror the 4 um diode xdp: stage_headroom read -345.7 mV at ss_cold and g_in fell from
        85.4 to 63.4 uS at ff_low_supply, with the summing-node common-mode loop lost
      - serious
-     - G1FIX
-     - G1COVER
+     - Every source unit of the stage's ibp mirror (the diode xdp, the tails, the g_AZ and
+       booster tails, the fixed top sources and the fold reference current) is 8 um long at
+       the same W/L. The long sources fall 1.5 to 4% short of their ratio at their low V_SD, so
+       the fold sinks are sized for 97.5% of the sources' sum
+       (``doc/notes/tail-unit-length.rst``, ``doc/notes/source-unit-shortfall.rst``)
+     - Row gain_ratio of ``signoff/pp_stage.toml`` over 12 samples: 1.08% worst against
+       1.60% before; stage_headroom (31.8 mV), nulling_range and stage_tail_match at every
+       crossing (``make crossings``, ``doc/crossings.rst``)
    * - G2
      - With xcc_p and xcc_n cut to 50 fF the summing-node common-mode loop kept 9.7 deg at
        4.84 MHz (ss_cold) and 6.0 deg (ff_low_supply) with dm closed, and moving the
@@ -204,7 +214,8 @@ copies of the schematic. It ran no whole-circuit transient and no extracted stag
      - serious
      - xcc_p and xcc_n stay at 1 pF. The handover charge is cut through the mid_stage offset
        (point 18)
-     - G2COVER
+     - Row handover of ``signoff/yarrow.toml`` and the offset row: handover steps of at
+       most 2.62 mV and offsets of at most 3.51 uV over 12 samples a corner
    * - G3
      - ivlng gives the operating point no value, so with the reset wrapper the operating point
        of a settled deck would be the reset state with the main loop at a rail, and the
@@ -237,8 +248,75 @@ copies of the schematic. It ran no whole-circuit transient and no extracted stag
        215 CPU-minutes against 180: offset 73, stability 61, stage 24 at the planned 10 s,
        model 23, noise 15, dc 10 to 14, step 3 to 5, and 129 more operating-point processes
      - minor
-     - G6FIX
+     - KLU in the step, offset and dc transients (about 40% less CPU on the extracted stages,
+       the reading moved by 0.001 uV, the 1 uV read-back held); the stage, stability and noise
+       benches solve fewer operating points with ``noopiter`` and ``itl2=15``, which cut a
+       stage run from 37 to 8 s, a stability run from 101 to 35 s and a noise run from 33 to
+       15 s with their figures unchanged. The whole ``.ci/run`` took 135.8 CPU-minutes
      - ``doc/cpu.rst``, with the allotments and the CPU time of ``.ci/run``
+
+Third review of the signed-off amplifier
+----------------------------------------
+
+These findings came from a review of the amplifier as signed off at commit 94aea7c. D1 to D5
+are closed by points 14 to 21 and the findings G1 to G6. L1 to L5 (the drawn stage's matching
+and its script) and V1 to V4 (the model's parameters and its noise reading) are open, and
+stand in ``signoff/pending`` under keys of their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The nulling loop left 21% of an error after each zeroing phase, so it was fast, and the
+       model put the white noise of the clocked amplifier at 62.8 (tt), 60.6 (ss_cold) and
+       60.8 (ff_hot) nV/rtHz against 54.0 from .noise of one phase
+     - serious
+     - C_AZ of 28 units a side (point 14, G4); reset stays the fast mode (point 15, G5); the
+       whole-circuit benches start from the integrators' settled state (point 16, G3)
+     - Row clocked_noise (model bench, every corner): 54.0 (tt), 54.7 (ss_cold) and
+       50.2 (ff_hot) nV/rtHz; ``make convergence-run``,
+       ``make powerup-run`` and ``make settled-run`` (``doc/runs.rst``)
+   * - D2
+     - g_in and g_fb had separate 4 um tail mirrors and R2 was one unit, so two mismatch
+       samples of the extracted stage read gm ratio errors up to 1.60% at tt
+     - serious
+     - Every source unit of the stage's ibp mirror 8 um long at the same W/L, fold sinks
+       trimmed for the shortfall of the long sources (G1); R2 as nine units of R1's size
+     - Row gain_ratio of ``signoff/pp_stage.toml`` over 12 samples: 1.08% worst (tt, 1.62 V,
+       -40 C, sample 1); signoff draws the samples at the typical corner
+   * - D3
+     - Each incoming stage was pulled from zero to the Miller input's offset (6.1 mV at
+       ss_cold sample 12) with the same sign in both chop states, which set the worst offset
+       (11.6 uV) and dipped out - ref by about 2.5 mV at each handover
+     - serious
+     - The mid_stage input pair is 881 um2 and its fold sinks 8 um long, so its offset sigma
+       fell from 1.99 to 0.66 mV (40 scratch operating points at ss_cold, schematic). The 1 pF
+       summing-node capacitors stay (G2), and no dump level could be set with the existing
+       phase lines (``doc/notes/mid-stage-offset.rst``)
+     - Row offset over 12 samples a corner: 3.51 uV worst (ss_cold
+       sample 12), so the stretch row of 5 uV is met in all 108 readings
+   * - D4
+     - The switching transient was read on nominal devices only, while the mismatch runs of
+       the offset bench showed handover steps up to 4.3 mV
+     - serious
+     - The offset bench prints handover_mv for every run
+     - Row handover of ``signoff/yarrow.toml`` (at most 10 mV, 12 samples a corner): 2.35 mV (tt), 2.62 mV
+       (ss_cold) and 2.15 mV (ff_hot)
+   * - D5
+     - 137.3 dB of CMRR rested on a 0.014 uV step between two runs, finer than the tolerance
+       was shown to resolve
+     - serious
+     - ``make cmrr-run`` repeats the sample with the lowest CMRR of a sign-off run at reltol
+       1e-5 and chgtol 1e-14, and the figure is stated as a bound where the readings differ by
+       more than it resolves
+     - ``make cmrr-run`` (``doc/runs.rst``): 137.4 dB at the bench's
+       tolerance and 151.2 dB at reltol 1e-5 on ss_cold sample 5, stated as at least 124 dB
 
 Findings on the changed plan
 ----------------------------
@@ -422,11 +500,10 @@ Findings of the real-number model
        noise up to 25 kHz, which the chopping folds to DC, and the stage flicker (corner near
        5.8 kHz) folds down from 25 kHz
      - serious
-     - None in this design. The noise row of the specification is defined on .noise and met.
-       A slower nulling loop (larger C_AZ or smaller g_AZ) would lower the folded noise but
-       narrows the nulling range or adds MIM area, and is left to a later revision
-     - The model's spectrum record and noise mode (``doc/model.rst``); the datasheet states
-       both figures
+     - The nulling loop is slow-settling, with C_AZ of 28 units a side (point 14 and D1), and
+       the clocked noise is a row of the project
+     - Row clocked_noise of ``signoff/yarrow.toml`` at every corner; the split into thermal,
+       loop and folded flicker noise in ``doc/model.rst``
    * - M2
      - The first model left 24.2% of a displaced offset a zeroing phase where the transistors
        leave about 21%, so its records of convergence and folded noise were optimistic about

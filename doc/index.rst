@@ -216,7 +216,10 @@ Sign-off
 
 ``signoff/yarrow.toml`` is the project's configuration for the sign-off command ``signoff``. It
 includes the limits ``signoff/yarrow.limits.toml`` unchanged, lists the seven leaf cells, and
-names every bench. The ping-pong stage is drawn (``layout/pp_stage.py``), and both stages of
+names every bench. Beside the specification's rows it holds two of the project's own:
+clocked_noise (the model's white input noise of the clocked amplifier, at most 60 nV/rtHz at
+every corner) and handover (the largest step of out - ref at a handover, at most 10 mV in every
+mismatch sample of the offset bench). The ping-pong stage is drawn (``layout/pp_stage.py``), and both stages of
 every amplifier run simulate its extraction (capacitance only). The other cells are simulated
 as schematics with estimated wire loads.
 

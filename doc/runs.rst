@@ -10,8 +10,9 @@ bench's own tolerance (relative tolerance 1e-3, charge tolerance 1e-13 C, gear, 
 step 100 ns), which ``benches/runs/runs.py`` copies from ``benches/offset.spice``. Nominal
 devices are used except where a mismatch sample is named.
 
-The figures below come from the runs on the present cells (C_AZ of 28 units a side). The runs
-must be made again whenever the input stage or the nulling integrator changes.
+The figures below come from ``make runs`` on the cells of commit 1a3fc06 (C_AZ of 28 units a
+side, the 8 um source unit, the larger mid_stage pair). The runs must be made again whenever
+the input stage or the nulling integrator changes.
 
 .. list-table::
    :header-rows: 1
@@ -23,19 +24,23 @@ must be made again whenever the input stage or the nulling integrator changes.
    * - ``make readback-run``
      - readback
      - tt
-     - 1 uV read back as 1.0043 uV, met
+     - 1 uV read back as 1.0288 uV, met
    * - ``make convergence-run``
      - converge
      - tt, ss_cold, ff_hot
-     - 0.609, 0.669 and 0.535 of an error left per zeroing phase, met (at least 0.5)
+     - 0.609, 0.671 and 0.533 of an error left per zeroing phase, met (at least 0.5)
    * - ``make powerup-run``
      - powerup
      - ss_cold
-     - output valid 113.8 us after the supply ramp starts, worst chop period 6.93 uV, met
+     - output valid 117.1 us after the supply ramp starts, worst chop period 6.80 uV, met
+   * - ``make cmrr-run``
+     - cmrr (``benches/runs/cmrr.toml``, extracted stages)
+     - ss_cold sample 5
+     - 137.4 dB at the bench's tolerance, 151.2 dB at reltol 1e-5; stated as at least 124 dB
    * - ``make settled-run``
      - settled, settled12
      - tt, ss_cold sample 12
-     - the bench's reading within 0.0047 uV (tt) and 0.22 uV (ss_cold sample 12) of the
+     - the bench's reading within 0.0076 uV (tt) and 0.033 uV (ss_cold sample 12) of the
        settled one, met (at most 0.5 uV)
 
 Read-back of 1 uV
@@ -44,7 +49,7 @@ Read-back of 1 uV
 The offset bench's deck runs twice at 0 V common mode from its settled start, with 0 and with
 1 uV between the inputs, and each run is read as the offset bench reads it (out - ref over
 [5, 85) us, divided by 100). The difference must be 1 uV within 0.2 uV (row ``readback``). It
-read 1.0043 uV, an error of 0.0043 uV. The offset that both runs carry (0.054 uV) cancels in the
+read 1.0288 uV, an error of 0.029 uV. The offset that both runs carry (0.052 uV) cancels in the
 difference, so this run shows what the tolerance resolves, not how close the offset is to a
 tighter tolerance. The comparison with tighter tolerances is in ``doc/cpu.rst``. Small figures
 such as this error are listed in the benches' ``as_printed``, because signoff otherwise takes a
@@ -71,20 +76,20 @@ so that the loop is slow-settling and still alive.
      - Loop time constant
      - Residual after the 1st, 2nd, 5th and 10th zeroing phase
    * - tt
-     - 34.6
+     - 33.7
      - 0.609
      - 17.0 us
-     - 1218, 742, 168 and 14.1 uV
+     - 1217, 741, 167 and 14.0 uV
    * - ss_cold
-     - 30.1
-     - 0.669
-     - 21.0 us
-     - 1338, 896, 269 and 36.1 uV
+     - 29.0
+     - 0.671
+     - 21.1 us
+     - 1341, 899, 271 and 36.8 uV
    * - ff_hot
-     - 41.1
-     - 0.535
-     - 13.5 us
-     - 1069, 572, 87.5 and 3.8 uV
+     - 40.4
+     - 0.533
+     - 13.4 us
+     - 1066, 569, 86.3 and 3.7 uV
 
 With the former 9 units of C_AZ the same run from reset left 0.21 (tt), 0.28 (ss_cold) and
 0.14 (ff_hot) per phase. The fraction goes as the 1/C_AZ power of those figures, and ff_hot
@@ -96,15 +101,15 @@ Least reset time
 In reset both stages zero with nl closed throughout, so each nulling loop settles continuously
 from the moment the supply and bias are up. Reset must be held for at least 70 us after the
 supply has reached its final value and the bias has started. The output is then valid 40 us
-after release, so within 114 us of the start of a supply ramp of 1 us.
+after release, so within 118 us of the start of a supply ramp of 1 us.
 
 The power-up run shows this at ss_cold, where C_AZ and the resistors that degenerate g_AZ are
 both high and the nulling loop is slowest. Both supplies ramp from 0 V in 1 us, so every node
 and C_AZ start discharged, and rst_n is held low. A copy of pp_stage carries 4.5 mV in series
 with a g_in gate, in both stages, which covers the largest raw stage offset of the twelve
 mismatch samples (2.9 mV at ss_cold) by half again. A first 30 us run finds the bias up when the
-supply current stays within 1% of its value in reset (3.80 us). Reset is released 70 us later,
-at 73.8 us, and the output is valid from 113.8 us. Row ``powerup_valid`` requires that time to
+supply current stays within 1% of its value in reset (7.05 us). Reset is released 70 us later,
+at 77.1 us, and the output is valid from 117.1 us. Row ``powerup_valid`` requires that time to
 be at most 150 us, and row ``powerup_offset`` requires each of the three chop periods from then
 on to read within the specification's 20 uV.
 
@@ -113,16 +118,17 @@ on to read within the specification's 20 uV.
 
    * - Chop period from
      - Offset
-   * - 113.8 us
-     - 6.93 uV
-   * - 153.8 us
-     - 3.44 uV
-   * - 193.8 us
-     - 1.86 uV
+   * - 117.1 us
+     - 6.80 uV
+   * - 157.1 us
+     - 3.31 uV
+   * - 197.1 us
+     - 1.70 uV
 
-At release the integrator of stage a stood at -131.4 mV against -137.0 mV at the end of the
+At release the integrator of stage a stood at -126.3 mV against -131.8 mV at the end of the
 run, a residual near 190 uV referred to the input. The same circuit from its settled start
-reads 0.45 uV. No section of C_AZ is switched for a faster reset, since nl held in reset already
+reads 0.29 uV. The bias of the 8 um source unit takes 7.05 us to come up against 3.8 us
+before, which the least reset time counts from. No section of C_AZ is switched for a faster reset, since nl held in reset already
 brings the output within the limit well before 150 us.
 
 Settled start of the benches
@@ -146,14 +152,50 @@ the mismatch switch on in a copy of the run's header.
      - Settled reading
      - Difference
    * - tt, nominal
-     - 0.0537 uV
-     - 0.0584 uV
-     - 0.0047 uV
+     - 0.0525 uV
+     - 0.0600 uV
+     - 0.0076 uV
    * - ss_cold, sample 12
-     - -4.681 uV
-     - -4.903 uV
-     - 0.222 uV
+     - -0.909 uV
+     - -0.876 uV
+     - 0.033 uV
 
-On sample 12 the chop periods read -4.52, -4.84, -4.84 and -4.89 uV and then stay within
--4.87 to -4.92 uV to the end of the run.
+On sample 12 the first chop periods read -0.98, -0.84, -0.85 and -0.84 uV, and the rest stay
+between -0.98 and -0.84 uV to the end of the run. On the cells before the 8 um source unit and
+the larger mid_stage pair the same run read -4.68 against -4.90 uV.
 
+CMRR at two tolerances
+----------------------
+
+``make cmrr-run`` takes the sample with the lowest CMRR of the sign-off run that ``make test``
+left in ``build/signoff/yarrow`` and runs its three common modes again from the settled start,
+once with the offset bench's own options (relative tolerance 1e-3, charge tolerance 1e-13 C,
+gear, KLU) and once at a relative tolerance of 1e-5 and a charge tolerance of 1e-14 C, with
+both stages extracted as in the sign-off. The mismatch sample is drawn as in the sign-off.
+On the run of commit 1a3fc06 that sample is ss_cold sample 5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Common mode
+     - Offset, bench's tolerance
+     - Offset, reltol 1e-5
+   * - -0.1 V
+     - -1.1743 uV
+     - -1.1621 uV
+   * - 0 V
+     - -1.1879 uV
+     - -1.1648 uV
+   * - 0.3 V
+     - -1.1967 uV
+     - -1.1730 uV
+   * - lowest CMRR
+     - 137.35 dB, between -0.1 and 0 V
+     - 151.2 dB, between 0 and 0.3 V
+
+The two readings of one common mode differ by up to 0.024 uV, more than the changes between
+common modes that set the figure (0.014 uV at the bench's tolerance, 0.008 uV at the tight
+one). The CMRR is therefore resolution-limited and is stated as a bound. A change of 0.0136 uV
+plus twice the 0.024 uV that a reading may be off gives at most 0.061 uV over 0.1 V, so the
+CMRR is at least 124 dB. Each transient at the tight tolerance took 269 to 319 s of analysis
+time against 30 to 45 s at the bench's own, with other runs beside it.

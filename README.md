@@ -21,51 +21,57 @@ synthesisable SystemVerilog that runs in every whole-circuit testbench through d
 
 Every row of the specification is met at the three corners (tt: 1.8 V, 27 C; ss_cold: ss,
 1.62 V, -40 C, resistors and capacitors high; ff_hot: ff, 1.98 V, 85 C, low), with 12 mismatch
-samples a corner for offset and CMRR, except the stretch row offset_stretch. Both ping-pong stages are
-simulated as the extraction of the drawn stage (capacitance only), and every other cell as its
-schematic. The figures are the worst of each row from the `signoff run` of both configurations
-that `.ci/run` made in a fresh clone of commit 02209a4 with an empty HOME (rc 0, 27.0 minutes of
-wall time on 8 cores). Both `signoff/pp_stage.toml` and `signoff/yarrow.toml` ended SIGNOFF PASS,
-and every planted fault was caught. `signoff/pending` holds only the missed stretch row. The
-datasheet is `doc/datasheet.rst`.
+samples a corner for offset and CMRR, the stretch row offset_stretch included. Both ping-pong
+stages are simulated as the extraction of the drawn stage (capacitance only), and every other
+cell as its schematic. The nulling loop is slow-settling: each zeroing phase leaves 0.61 (tt),
+0.67 (ss_cold) and 0.53 (ff_hot) of an error. The step, offset and dc benches start from the
+integrators' settled state. The figures are the worst of each row from the `signoff run` of
+both configurations that `.ci/run` made in a fresh clone of commit 1a3fc06 with an empty HOME
+(rc 0, 21.3 minutes of wall time and 135.8 CPU-minutes on 8 cores). Both `signoff/pp_stage.toml`
+and `signoff/yarrow.toml` ended SIGNOFF PASS, and every planted fault was caught.
+`signoff/pending` holds the parts not built yet. The datasheet is `doc/datasheet.rst`.
 
 | Row | Limit | Worst figure | At | Source |
 |---|---|---|---|---|
-| function_tt (step_v) | 0.98 to 1.02 V | 0.99967 V | tt | extracted stages |
-| function (step_v) | 0.98 to 1.02 V | 0.99892 V | ff_hot | extracted stages |
-| settling | at most 20 us | 13.05 us | tt | extracted stages |
-| offset | at most 20 uV | 11.6 uV | ss_cold, sample 12 | extracted stages |
-| offset_stretch | at most 5 uV (stretch) | 11.6 uV, missed in 15 of 108 readings | ss_cold, sample 12 | extracted stages |
-| cmrr | at least 100 dB | 137.3 dB | tt, sample 7 | extracted stages |
-| gain_error | at most 2% | 0.226% | ff_hot | extracted stages |
-| switching_transient (out - ref) | at most 10 mV | 0.37 mV | ss_cold | extracted stages |
-| supply_current | at most 500 uA | 332 uA | tt | extracted stages |
-| phase_margin | at least 50 deg | 87.9 deg | ff_hot, 1.62 V, 85 C | extracted stages |
-| loop_phase_margin | at least 50 deg | 63.8 deg | ff_hot, 1.62 V, -40 C | extracted stages |
+| function_tt (step_v) | 0.98 to 1.02 V | 0.99965 V | tt | extracted stages |
+| function (step_v) | 0.98 to 1.02 V | 0.9989 V | ff_hot | extracted stages |
+| settling | at most 20 us | 13.32 us | tt | extracted stages |
+| offset | at most 20 uV | 3.51 uV | ss_cold, sample 12 | extracted stages |
+| offset_stretch | at most 5 uV (stretch) | 3.51 uV, met in all 108 readings | ss_cold, sample 12 | extracted stages |
+| cmrr | at least 100 dB | 137.4 dB, resolution-limited: at least 124 dB (`make cmrr-run`) | ss_cold, sample 5 | extracted stages |
+| gain_error | at most 2% | 0.230% | ff_hot | extracted stages |
+| switching_transient (out - ref) | at most 10 mV | 0.148 mV | ff_hot | extracted stages |
+| supply_current | at most 500 uA | 331 uA | tt | extracted stages |
+| phase_margin | at least 50 deg | 87.4 deg | ff_hot, 1.98 V, 85 C | extracted stages |
+| loop_phase_margin | at least 50 deg | 60.1 deg | ff_hot, 1.62 V, -40 C | extracted stages |
 | startup | 0.9 to 1.1 | 0.99993 | ff_hot, 1.98 V, -40 C | schematic (bias cell) |
-| noise (white_nv) | at most 60 nV/rtHz | 54.0 nV/rtHz | ss_cold, 1.62 V, 85 C | extracted stages, estimated from .noise |
-| model_gain_match | at most 0.3% | 0.0108% | ss_cold | model against extracted stages |
-| model_noise_stretch | at most 1.3 (stretch) | 1.021 | ss_cold | model |
+| noise (white_nv) | at most 60 nV/rtHz | 54.3 nV/rtHz | ss_cold, 1.62 V, 85 C | extracted stages, estimated from .noise |
+| model_gain_match | at most 0.3% | 0.0134% | ss_cold | model against extracted stages |
+| model_noise_stretch | at most 1.3 (stretch) | 1.103 | ss_cold | model |
 | logic_bench | 0 failures | 0 | | RTL and model in Icarus |
 | logic_reset | 0 unknowns | 0 | | RTL in Icarus |
 | flow_slack | at least 0 ns | 0.11 ns (hold, fast corner) | ss_n40C_1v60 and ff_n40C_1v95 Liberty | routed timing generator |
 | flow_violations | 0 | 0 | | routed timing generator |
-| gain_ratio (pp_stage alone) | at most 2% | 0.230% | ff_hot, 1.98 V, 85 C | extracted stage |
-| pp_stage DRC, LVS | 0 errors, match | 0 errors, 93 devices and 24 ports match | | drawn stage |
+| clocked_noise (project row) | at most 60 nV/rtHz | 54.7 nV/rtHz | ss_cold | model, parameters from block runs |
+| handover (project row) | at most 10 mV | 2.62 mV | ss_cold, 12 samples | extracted stages |
+| gain_ratio (pp_stage alone) | at most 2% | 1.08% | tt, 1.62 V, -40 C, sample 1 | extracted stage, 12 samples at tt |
+| pp_stage DRC, LVS | 0 errors, match | 0 errors, match | | drawn stage |
 
-The drawn stage measures 29,167 um2 with 2,464 fF of extracted wiring
-(`doc/plots/pp_stage_layout.png`, drawn by `doc/plots/plot_layout.py`). The planted faults (the
-divider's tap one unit off, the start-up sense device on the wrong gate, a handover without its
-break in the timing generator, and a finger of the common-centroid array wired to the wrong
-pair) are caught by function_tt, startup, logic_bench and LVS. Reset must be held 40 us after
-the supply and bias are up, and the output is valid 40 us after release (`make powerup-run`,
-`doc/runs.rst`). The ref pin takes a short current pulse at each input-switch edge, at most
-1.55 uA peak and 1.65 fC per edge (ff_hot), read by the dc bench of the same run. The
+The handover row judged tt alone in that run, because its corners were listed only after it;
+the ss_cold and ff_hot figures (2.62 and 2.15 mV) are the offset bench's own printouts of the
+same run. The drawn stage measures 52,958 um2 (`doc/plots/pp_stage_layout.png`, drawn by
+`doc/plots/plot_layout.py`), larger than before because every source unit of the stage is now
+8 um long. The planted faults (the divider's tap one unit off, the start-up sense device on the
+wrong gate, a handover without its break in the timing generator, and a finger of the
+common-centroid array wired to the wrong pair) are caught by function_tt, startup, logic_bench
+and LVS. Reset must be held 70 us after the supply and bias are up, and the output is valid
+40 us after release, 117 us after the supply ramp starts at ss_cold (`make powerup-run`,
+`doc/runs.rst`, schematic). The ref pin takes a short current pulse at each input-switch edge,
+at most 1.18 uA peak and 1.68 fC per edge (ff_hot), read by the dc bench of the same run. The
 real-number model (`model/`, `doc/model.rst`) matches the transistors' closed-loop gain within
-0.011% at every corner. Its records at tt put the white input noise of the clocked amplifier
-near 61 nV/rtHz, flat down to 0.2 Hz, above the 46.6 nV/rtHz that .noise of one phase gives at
-tt (`doc/design_review.rst`, finding M1), and its integral nonlinearity at 3.06 ppm. The
-model's spectrum was recorded at tt only. The step
+0.014% at every corner, and puts the white input noise of the clocked amplifier at 54.0 (tt),
+54.7 (ss_cold) and 50.2 (ff_hot) nV/rtHz, of which thermal noise is 47.7, the nulling loop's
+noise 16.3 and the flicker folded from the chop frequency 21.2 nV/rtHz at tt. The step
 response at tt is `doc/plots/step.png` and the offset of every sample `doc/plots/offset.png`.
 
 ## Commands
@@ -82,7 +88,8 @@ Other targets, outside CI:
 |---|---|
 | `make blocks` | every cell testbench of `benches/blocks/` at tt |
 | `make crossings` | every cell testbench that a row of `benches/blocks/blocks.toml` uses, at the three corners and the five crossings (`doc/crossings.rst`) |
-| `make runs` | the recorded runs: 1 uV read-back, nulling-loop convergence and power-up with the least reset time (`doc/runs.rst`) |
+| `make runs` | the recorded runs: 1 uV read-back, nulling-loop convergence at three corners, power-up with the least reset time, and 1 ms from the settled start (`doc/runs.rst`) |
+| `make cmrr-run` | after `make test`, the sample with the lowest CMRR again at the bench's and at a tight tolerance (`doc/runs.rst`) |
 | `make cpu` | the CPU time of each bench alone and eight side by side, from the decks of a finished sign-off run (`doc/cpu.rst`) |
 | `make layout` | draws the ping-pong stage into `build/layout/pp_stage.gds` |
 | `make logic` | the timing generator's bench around the real-number model and its reset test (`doc/logic.rst`) |
