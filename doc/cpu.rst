@@ -3,16 +3,20 @@ Run times
 
 CI must finish within 30 minutes on 8 cores and within 180 CPU-minutes (user and system time of
 ``.ci/run``), because a later machine may have 2 cores and CI stops at 120 minutes. Each part of
-the run has an allotment below, and the allotments sum to 164 CPU-minutes.
+the run has an allotment below, and the allotments sum to 167 CPU-minutes.
 
 The run of ``.ci/run`` in a fresh clone of commit 1a3fc06 with an empty HOME took 21.3 minutes
 of wall time on 8 cores, 132.0 minutes of user and 3.7 minutes of system time (135.8
-CPU-minutes, rc 0). On 2 cores the same CPU time needs about 68 minutes. signoff does not
+CPU-minutes, rc 0). The same run of commit 972172e took 18.6 minutes and 117.7 CPU-minutes
+(114.2 user, 3.5 system) with the same figures. After it the stage gained the project's row
+gain_ratio_corners, which brings the stage bench from 48 to 144 runs: ``signoff run
+signoff/pp_stage.toml -j 8`` alone then took 2.25 minutes of wall time and 16.7 CPU-minutes,
+so a whole CI run comes to about 130 to 150 CPU-minutes. The whole of ``.ci/run`` was not run
+again with that row. On 2 cores 150 CPU-minutes need about 75 minutes. signoff does not
 record the CPU time of each bench, so the column of estimates multiplies the CPU time of one
 run with eight side by side, measured by ``make cpu`` on that run's decks (table below), by the
-runs a bench makes, and takes the model bench's own log of its CPU. The estimates add up to
-about 129 CPU-minutes, and the rest of the measured total is the build, the tests and the
-runs' operating-point processes.
+runs a bench makes, and takes the model bench's own log of its CPU. The stage's figure is the
+measured CPU time of its whole configuration.
 
 .. list-table::
    :header-rows: 1
@@ -26,12 +30,12 @@ runs' operating-point processes.
      - 108 transients of 85 us, each after a reset operating point
      - 39.4 s
      - 71 min
-     - 80 min
+     - 75 min
    * - model
      - 3 corners
      - block runs 74 to 100 s, transistor runs 60 to 68 s, model noise 186 to 188 s
      - 17 min
-     - 20 min
+     - 18 min
    * - dc
      - 18 transients of 85 us
      - 32.9 s
@@ -43,10 +47,10 @@ runs' operating-point processes.
      - 8 min
      - 12 min
    * - stage (``signoff/pp_stage.toml``)
-     - 48 (12 samples at four supply and temperature points, at tt)
-     - about 8 s
-     - 6 min
-     - 10 min
+     - 144 (12 samples at four supply and temperature points, at each corner)
+     - about 6 s
+     - 16 min, with DRC, LVS and extraction
+     - 20 min
    * - noise
      - 12
      - 11.8 s

@@ -252,7 +252,8 @@ copies of the schematic. It ran no whole-circuit transient and no extracted stag
        the reading moved by 0.001 uV, the 1 uV read-back held); the stage, stability and noise
        benches solve fewer operating points with ``noopiter`` and ``itl2=15``, which cut a
        stage run from 37 to 8 s, a stability run from 101 to 35 s and a noise run from 33 to
-       15 s with their figures unchanged. The whole ``.ci/run`` took 135.8 CPU-minutes
+       15 s with their figures unchanged. The whole ``.ci/run`` took 135.8 and 117.7 CPU-minutes
+       in two runs (``doc/cpu.rst``)
      - ``doc/cpu.rst``, with the allotments and the CPU time of ``.ci/run``
 
 Third review of the signed-off amplifier
@@ -289,7 +290,9 @@ stand in ``signoff/pending`` under keys of their own.
      - Every source unit of the stage's ibp mirror 8 um long at the same W/L, fold sinks
        trimmed for the shortfall of the long sources (G1); R2 as nine units of R1's size
      - Row gain_ratio of ``signoff/pp_stage.toml`` over 12 samples: 1.08% worst (tt, 1.62 V,
-       -40 C, sample 1); signoff draws the samples at the typical corner
+       -40 C, sample 1); signoff draws that row's samples at the typical corner, so the row
+       gain_ratio_corners of the project holds the same figure at every corner: 1.12% worst
+       (ss_cold, 1.62 V, -40 C, sample 1)
    * - D3
      - Each incoming stage was pulled from zero to the Miller input's offset (6.1 mV at
        ss_cold sample 12) with the same sign in both chop states, which set the worst offset
@@ -317,6 +320,48 @@ stand in ``signoff/pending`` under keys of their own.
        more than it resolves
      - ``make cmrr-run`` (``doc/runs.rst``): 137.4 dB at the bench's
        tolerance and 151.2 dB at reltol 1e-5 on ss_cold sample 5, stated as at least 124 dB
+
+Open findings of the third review
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 54 40
+
+   * - Id
+     - Failing case
+     - Status
+   * - L1
+     - Every g_in finger sits in the two outer wells and every g_fb finger in the middle one,
+       so a parabolic gradient lands almost whole in g_in/g_fb
+     - open (``signoff/pending``, review_l1_to_l5_open)
+   * - L2
+     - Nothing checks placement: a wrong letter in the finger pattern passes DRC, LVS and
+       every row
+     - open
+   * - L3
+     - Mates see unlike wiring (san 47.4 fF against sap 32.9 fF, son 98.4 against sop 91.4 fF)
+     - open
+   * - L4
+     - ``layout/pp_stage.py`` is a general placer and channel router
+     - open
+   * - L5
+     - g_AZ, the boosters, the sinks and the steering switches are not drawn matched
+     - open
+   * - V1
+     - The model's gm, Miller and noise parameters come from one operating point of the whole
+       loop, so model_gain_match is circular
+     - open (``signoff/pending``, review_v1_to_v4_open)
+   * - V2
+     - The logic bench's level check follows the model's own gain
+     - open
+   * - V3
+     - noise_1hz_ratio averages 4 to 10 Hz of a 1.5 s record and cannot see 1 Hz
+     - open
+   * - V4
+     - The stage offsets written into the model are nanovolts, so its nulling range and
+       convergence are never tried on a millivolt raw offset
+     - open
 
 Findings on the changed plan
 ----------------------------

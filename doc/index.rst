@@ -226,7 +226,9 @@ as schematics with estimated wire loads.
 ``signoff/pp_stage.toml`` signs off the drawn stage alone. It includes
 ``signoff/pp_stage.limits.toml`` unchanged, runs the kit's DRC in KLayout and Magic's full
 rules, matches the layout against ``ip/pp_stage.spice`` in netgen, and holds the extraction to
-the row gain_ratio with ``benches/stage.spice``. ``signoff/pending`` lists what is not met or
+the row gain_ratio with ``benches/stage.spice``. That row draws its 12 mismatch samples at tt
+alone, so the project's row gain_ratio_corners holds the same figure over 12 samples at every
+corner. ``signoff/pending`` lists what is not met or
 not built yet, with the reason.
 
 Each configuration plants faults that a designer could make, as patches under ``tests/faults/``

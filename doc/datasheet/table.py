@@ -30,6 +30,7 @@ SOURCES = {
     "flow_slack": "routed timing generator (OpenROAD)",
     "flow_violations": "routed timing generator (OpenROAD)",
     "gain_ratio": "extracted stage",
+    "gain_ratio_corners": "extracted stage",
     "clocked_noise": "model, parameters from block runs",
     "handover": "transistors, input stages extracted",
 }

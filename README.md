@@ -26,9 +26,13 @@ stages are simulated as the extraction of the drawn stage (capacitance only), an
 cell as its schematic. The nulling loop is slow-settling: each zeroing phase leaves 0.61 (tt),
 0.67 (ss_cold) and 0.53 (ff_hot) of an error. The step, offset and dc benches start from the
 integrators' settled state. The figures are the worst of each row from the `signoff run` of
-both configurations that `.ci/run` made in a fresh clone of commit 1a3fc06 with an empty HOME
-(rc 0, 21.3 minutes of wall time and 135.8 CPU-minutes on 8 cores). Both `signoff/pp_stage.toml`
-and `signoff/yarrow.toml` ended SIGNOFF PASS, and every planted fault was caught.
+both configurations that `.ci/run` made in a fresh clone of commit 972172e with an empty HOME
+(rc 0, 18.6 minutes of wall time and 117.7 CPU-minutes on 8 cores; the same run of commit
+1a3fc06 took 21.3 minutes and 135.8 CPU-minutes and gave the same figures). Both
+`signoff/pp_stage.toml` and `signoff/yarrow.toml` ended SIGNOFF PASS, and every planted fault
+was caught. The stage's own row gain_ratio_corners was added after that run and comes from
+`signoff run signoff/pp_stage.toml -j 8` on the next commit (SIGNOFF PASS, 2.25 minutes, 16.7
+CPU-minutes).
 `signoff/pending` holds the parts not built yet. The datasheet is `doc/datasheet.rst`.
 
 | Row | Limit | Worst figure | At | Source |
@@ -53,13 +57,13 @@ and `signoff/yarrow.toml` ended SIGNOFF PASS, and every planted fault was caught
 | flow_slack | at least 0 ns | 0.11 ns (hold, fast corner) | ss_n40C_1v60 and ff_n40C_1v95 Liberty | routed timing generator |
 | flow_violations | 0 | 0 | | routed timing generator |
 | clocked_noise (project row) | at most 60 nV/rtHz | 54.7 nV/rtHz | ss_cold | model, parameters from block runs |
-| handover (project row) | at most 10 mV | 2.62 mV | ss_cold, 12 samples | extracted stages |
+| handover (project row) | at most 10 mV | 2.62 mV | ss_cold, sample 1 | extracted stages |
 | gain_ratio (pp_stage alone) | at most 2% | 1.08% | tt, 1.62 V, -40 C, sample 1 | extracted stage, 12 samples at tt |
+| gain_ratio_corners (pp_stage alone, project row) | at most 2% | 1.12% | ss_cold, 1.62 V, -40 C, sample 1 | extracted stage, 12 samples a corner |
 | pp_stage DRC, LVS | 0 errors, match | 0 errors, match | | drawn stage |
 
-The handover row judged tt alone in that run, because its corners were listed only after it;
-the ss_cold and ff_hot figures (2.62 and 2.15 mV) are the offset bench's own printouts of the
-same run. The drawn stage measures 52,958 um2 (`doc/plots/pp_stage_layout.png`, drawn by
+The locked row gain_ratio draws its samples at tt alone, so the project's row
+gain_ratio_corners holds the same figure over 12 samples at every corner. The drawn stage measures 52,958 um2 (`doc/plots/pp_stage_layout.png`, drawn by
 `doc/plots/plot_layout.py`), larger than before because every source unit of the stage is now
 8 um long. The planted faults (the divider's tap one unit off, the start-up sense device on the
 wrong gate, a handover without its break in the timing generator, and a finger of the
