@@ -190,8 +190,8 @@ Beside the rows, the same runs give these figures.
      - 0.609 (tt), 0.671 (ss_cold), 0.533 (ff_hot)
      - ``make convergence-run`` (``doc/runs.rst``), schematic
    * - White input noise of the clocked amplifier, and its parts at tt
-     - 54.0 (tt), 54.7 (ss_cold) and 50.2 (ff_hot) nV/rtHz; at tt 47.7 thermal, 16.3 from the
-       nulling loop and 21.2 of flicker folded from the chop frequency, in power
+     - 54.0 (tt), 54.7 (ss_cold) and 50.2 (ff_hot) nV/rtHz; at tt 47.1 thermal, 16.1 from the
+       nulling loop and 20.9 of flicker folded from the chop frequency, in power
      - model bench, same run; the split from two noise runs of the model at tt
        (``doc/model.rst``)
    * - Largest step of out - ref at a handover, 12 samples a corner

@@ -583,9 +583,9 @@ Clocked noise with the slow nulling loop
 With 28 units of C_AZ a side each zeroing phase leaves 0.61 of an error at tt, so the loop
 samples the stage's noise over a bandwidth near 9 kHz instead of 30 kHz. The model bench's
 figure ``clocked_nv`` (row ``clocked_noise`` of ``signoff/yarrow.toml``, at most 60 nV/rtHz at
-every corner) is the noise mode's ``model_white_nv``. Two noise-mode runs of 1.5 s on the
-parameters that ``signoff sim signoff/yarrow.toml model --corner tt`` wrote split it into its
-parts at tt. The first run uses the parameters as they are, the second the same with both
+every corner) is the noise mode's ``model_white_nv``. Two noise-mode runs of 1.5 s split it into
+its parts at tt, on the parameters of the model bench at tt in the sign-off run of commit 1a3fc06
+(whose noise mode gave the same 54.02 nV/rtHz). The first run uses the parameters as they are, the second the same with both
 flicker densities set to zero, and the thermal part is the root sum of squares of
 ``en_stage_white`` and ``en_rest_white`` from .noise of the blocks.
 
@@ -596,16 +596,16 @@ flicker densities set to zero, and the thermal part is the root sum of squares o
      - Density
      - How it is found
    * - thermal
-     - 47.7 nV/rtHz
-     - ``en_stage_white`` 46.8 and ``en_rest_white`` 9.1 nV/rtHz
+     - 47.1 nV/rtHz
+     - ``en_stage_white`` 46.2 and ``en_rest_white`` 9.1 nV/rtHz
    * - noise of the nulling loop
-     - 16.3 nV/rtHz
-     - the run without flicker (50.4 nV/rtHz) less the thermal part, in power
+     - 16.1 nV/rtHz
+     - the run without flicker (49.8 nV/rtHz) less the thermal part, in power
    * - flicker folded from the chop frequency
-     - 21.2 nV/rtHz
-     - the run with flicker (54.6 nV/rtHz) less the run without, in power
+     - 20.9 nV/rtHz
+     - the run with flicker (54.0 nV/rtHz) less the run without, in power
    * - clocked amplifier
-     - 54.6 nV/rtHz
+     - 54.0 nV/rtHz
      - the run with flicker
 
 The folded flicker is now the larger of the two clocked parts. Its share follows the stage's

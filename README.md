@@ -74,8 +74,8 @@ and LVS. Reset must be held 70 us after the supply and bias are up, and the outp
 at most 1.18 uA peak and 1.68 fC per edge (ff_hot), read by the dc bench of the same run. The
 real-number model (`model/`, `doc/model.rst`) matches the transistors' closed-loop gain within
 0.014% at every corner, and puts the white input noise of the clocked amplifier at 54.0 (tt),
-54.7 (ss_cold) and 50.2 (ff_hot) nV/rtHz, of which thermal noise is 47.7, the nulling loop's
-noise 16.3 and the flicker folded from the chop frequency 21.2 nV/rtHz at tt. The step
+54.7 (ss_cold) and 50.2 (ff_hot) nV/rtHz, of which thermal noise is 47.1, the nulling loop's
+noise 16.1 and the flicker folded from the chop frequency 20.9 nV/rtHz at tt. The step
 response at tt is `doc/plots/step.png` and the offset of every sample `doc/plots/offset.png`.
 
 ## Commands
