@@ -135,6 +135,16 @@ model-records: deps cosim layout
 	done
 	$(PYTHON) doc/plots/plot_model.py $(MODEL_RECORDS) tt doc/plots
 
+# the long noise record of the model at tt, 12 s with noise (about 25 minutes of CPU); the
+# flicker processes start at 10 mHz, which the fit from 0.5 Hz still sees as 1/f within 1%
+.PHONY: model-flicker
+
+model-flicker: deps cosim layout
+	@mkdir -p $(MODEL_RECORDS)
+	signoff sim $(CONFIG) model --corner tt -j 1 --out $(MODEL_RECORDS)/bench > $(MODEL_RECORDS)/bench.log 2>&1; status=$$?; cat $(MODEL_RECORDS)/bench.log; exit $$status
+	$(PYTHON) model/run.py flicker --params $(MODEL_PARAMS) --out $(MODEL_RECORDS)/flicker --flicker-low 0.01 \
+	  > $(MODEL_RECORDS)/flicker.log 2>&1; status=$$?; cat $(MODEL_RECORDS)/flicker.log; exit $$status
+
 # datasheet table and offset plot from a finished sign-off run (make test), named by RUN
 RUN ?= the sign-off run of make test in this work tree
 
@@ -142,3 +152,15 @@ datasheet:
 	$(PYTHON) doc/plots/plot_offset.py build/signoff/yarrow/spec/values.csv doc/plots/offset.png
 	$(PYTHON) doc/datasheet/table.py --run "$(RUN)" --out doc/datasheet/figures.rst \
 	  yarrow=build/signoff/yarrow/spec/table.md pp_stage=build/signoff/pp_stage/spec/table.md
+
+# every gain at tt: phase margins, white noise and a 1 V output step, results in doc/runs.rst
+GAIN_LIST := 10,20,50,100,200,500,1000
+
+.PHONY: gains-run
+
+gains-run: cosim layout
+	@mkdir -p build/runs
+	{ signoff sim $(CONFIG) stability --corner tt --at gain=$(GAIN_LIST) --at vdd=1.8 --at temp=27 -j 2 --out build/runs/gains_stability && \
+	  signoff sim $(CONFIG) noise --corner tt --at gain=$(GAIN_LIST) --at vdd=1.8 --at temp=27 -j 2 --out build/runs/gains_noise && \
+	  signoff sim benches/runs/gains.toml steps --corner tt -j 1 --out build/runs/gains_steps; } > build/runs/gains.log 2>&1; \
+	  status=$$?; cat build/runs/gains.log; exit $$status

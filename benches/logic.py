@@ -10,10 +10,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH_DIR = ROOT / "benches" / "logic"
-TIMING = [ROOT / "rtl" / "timing_gen.sv", BENCH_DIR / "phase_reference.sv"]
+TIMING = [ROOT / "rtl" / "timing_gen.sv", BENCH_DIR / "phase_reference.sv", BENCH_DIR / "tap_reference.sv"]
 RESET_SOURCES = TIMING + [BENCH_DIR / "reset_tb.sv"]
 BENCH_SOURCES = TIMING + [ROOT / "model" / "yarrow_cfia.sv", BENCH_DIR / "logic_tb.sv"]
-LEVELS = 5
+LEVELS = 13
 
 
 class LogicError(Exception):
@@ -89,7 +89,7 @@ def main():
         params = args.params.resolve() if args.params else make_params(work)
         if not params.is_file():
             raise LogicError(f"no parameter file {params}")
-        plusargs = [f"+params={params}", "+seed=1", "+az_start=0"]
+        plusargs = [f"+params={params}", "+seed=1", "+az_start=0", "+noise=0"]
         failures = bench_figures(simulate("logic", BENCH_SOURCES, work, plusargs))
     except LogicError as error:
         print(f"logic: {error}", file=sys.stderr)

@@ -20,6 +20,15 @@ vb_op b_op 0 0
 vb_on b_on 0 0
 vb_nl b_nl 0 {vdd}
 
+* gain taps, the deck's gain parameter selects one
+vg10 g10 0 {gain == 10 ? vdd : 0}
+vg20 g20 0 {gain == 20 ? vdd : 0}
+vg50 g50 0 {gain == 50 ? vdd : 0}
+vg100 g100 0 {gain == 100 ? vdd : 0}
+vg200 g200 0 {gain == 200 ? vdd : 0}
+vg500 g500 0 {gain == 500 ? vdd : 0}
+vg1000 g1000 0 {gain == 1000 ? vdd : 0}
+
 * ping-pong input stages
 xstage_a vdd 0 inp inn fb ref azpa azna sopa sona cmca intpa intna midp midn a_in a_zr a_ci a_dm a_op a_on a_nl ibn_sa ibp_sa pp_stage
 xstage_b vdd 0 inp inn fb ref azpb aznb sopb sonb cmcb intpb intnb midp midn b_in b_zr b_ci b_dm b_op b_on b_nl ibn_sb ibp_sb pp_stage
@@ -55,7 +64,7 @@ xmid vdd 0 midp midn out2 cm2 ibn_m ibp_m mid_stage
 xout vdd 0 out2 out ibn_o ibp_o out_stage
 vinj_miller cm2 out dc 0 ac 0
 vinj_main divtop out dc 0 ac 0
-xdiv 0 divtop fb ref gain_div
+xdiv 0 divtop fb ref g10 g20 g50 g100 g200 g500 g1000 gain_div
 
 xbias vdd 0 ibn_sa ibp_sa ibn_sb ibp_sb ibn_ia ibp_ia ibn_ib ibp_ib ibp_ca ibp_cb ibn_m ibp_m ibn_o ibp_o vvg vcmi bias
 

@@ -1,6 +1,6 @@
 yarrow-sense input noise of the amplification phase, estimated from .noise
 
-.param vcm=0
+.param vcm=0 gain=100
 .include $ROOT/benches/loops.spice
 * every op starts cold, where newton does not converge, so each goes straight to gmin
 * stepping in short steps. klu must stay off, because it breaks .noise.

@@ -1,6 +1,6 @@
 yarrow-sense phase margins of the main loop and every internal loop
 
-.param vcm=0
+.param vcm=0 gain=100
 .include $ROOT/benches/loops.spice
 * every op starts cold, where newton does not converge, so each goes straight to gmin
 * stepping in short steps. every ac analysis repeats the op of its state.

@@ -47,7 +47,8 @@ xcmfb vdd 0 sop son cmc ibp_c vvg cmfb
 * main loop: miller and output stages, divider, 20 pF
 xmid vdd 0 midp midn out2 out ibn_m ibp_m mid_stage
 xout vdd 0 out2 out ibn_o ibp_o out_stage
-xdiv 0 out fb ref gain_div
+* divider at gain 100
+xdiv 0 out fb ref 0 0 0 vdd 0 0 0 gain_div
 cload out 0 20p
 * bleeds hold the miller inputs while the stage is zeroing
 rbleed_p midp vvg 1g

@@ -9,9 +9,9 @@ yarrow-sense step response, 10 mV at 0 V common mode
 * that, d_cosim never cuts back a step that Icarus has already simulated past
 .model timing d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/timing_settled.vvp"] delay=120n
 
-* step placed between phase edges
-vhalf_p src_p cm pwl(0 0 50.08u 0 50.13u 5m)
-vhalf_n cm src_n pwl(0 0 50.08u 0 50.13u 5m)
+* step placed between phase edges, 10 mV in the locked bench
+vhalf_p src_p cm pwl(0 0 50.08u 0 50.13u {vstep/2})
+vhalf_n cm src_n pwl(0 0 50.08u 0 50.13u {vstep/2})
 
 * variants.py holds stage a's integrator at its nulled level with .ic for the operating point
 .control

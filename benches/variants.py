@@ -20,8 +20,10 @@ import measure  # noqa: E402
 CONDITIONS = {
     "offset": [{"vcm": vcm, "vdiff": 0.0} for vcm in (-0.1, 0.0, 0.3)],
     "dc": [{"vcm": vcm, "vdiff": vdiff} for vcm in (0.0, -0.1, 0.3) for vdiff in (1e-3, 9e-3)],
-    "step": [{"vcm": 0.0, "vdiff": 0.0}],
+    "step": [{"vcm": 0.0, "vdiff": 0.0, "vstep": 10e-3}],
 }
+# every locked bench runs at gain 100; a condition may name another gain_code
+GAIN_100 = 3
 HOLD_NAMES = ["azpa", "azna", "intpa", "intna", "azpb", "aznb", "intpb", "intnb"]
 HELD = ["azpa", "azna", "intpa", "intna"]
 
@@ -35,7 +37,8 @@ def environment(name):
 
 def deck_text(deck, condition, header, netlist):
     lines = pathlib.Path(deck).read_text().replace("$ROOT", str(ROOT)).splitlines()
-    parameters = " ".join(f"{name}={value:.12g}" for name, value in condition.items())
+    values = {"gain_code": GAIN_100, **condition}
+    parameters = " ".join(f"{name}={value:.12g}" for name, value in values.items())
     body = [lines[0], f".include {header}", f".include {netlist}", f".param {parameters}"] + lines[1:]
     return "\n".join(body) + "\n"
 

@@ -2,9 +2,10 @@ Timing generator verification and flow
 ======================================
 
 The timing generator ``rtl/timing_gen.sv`` makes the 14 phase lines of the amplifier from the
-3.2 MHz clock and ``rst_n``, as the phase table of the reference manual gives them. It is
-simulated in Icarus by three testbenches that share one reference model of the phase table, and
-it is taken from RTL to a routed layout by the kit's stock OpenROAD flow on sky130hd. The sign-off
+3.2 MHz clock and ``rst_n``, as the phase table of the reference manual gives them, and the seven
+tap lines of the gain divider from the code on ``gain[2:0]``. It is simulated in Icarus by three
+testbenches that share one reference model of the phase table and one of the tap lines, and it
+is taken from RTL to a routed layout by the kit's stock OpenROAD flow on sky130hd. The sign-off
 configuration ``signoff/yarrow.toml`` runs both as command benches, ``logic`` and ``flow``. Neither
 depends on an analog corner, so each runs once (``no_corners``).
 
@@ -37,6 +38,50 @@ depends on an analog corner, so each runs once (``no_corners``).
      - flow_violations
      - at most 0
 
+Gain code and tap lines
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``gain[2:0]``
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - Gain
+     - 10
+     - 20
+     - 50
+     - 100
+     - 200
+     - 500
+     - 1000
+     - 100
+   * - Tap line high
+     - ``tap[0]`` (g10)
+     - ``tap[1]`` (g20)
+     - ``tap[2]`` (g50)
+     - ``tap[3]`` (g100)
+     - ``tap[4]`` (g200)
+     - ``tap[5]`` (g500)
+     - ``tap[6]`` (g1000)
+     - ``tap[3]`` (g100)
+
+The pins are asynchronous to the clock. They pass two registers, and a code is taken only when
+the two registers agree on a rising edge, so a code caught while its bits change never reaches
+the taps. Reset entry raises the gain-100 line at once and holds every gain register at code 3,
+so a gain of 100 is selected until the code has been taken after release. A new code moves the
+lines three to four clocks after it reaches the pins (about 1.2 us). The old line falls on a
+rising edge and the new one rises on the next falling edge, so the tap switches break before
+they make by half a clock, as the phase lines do. Reset entry while running is the one
+exception: the gain-100 line rises as the old one falls, which does no harm because both stages
+then zero with their g_fb gates on ref.
+
 Reference model of the phase table
 ----------------------------------
 
@@ -53,6 +98,17 @@ after ``rst_n`` falls, so a reset entry must reach the reset state at once. On e
 together and that in and zr are never high together. The module counts its checks and
 mismatches and prints the first 20 mismatches with the line, the count and the half clock.
 
+Reference model of the tap lines
+--------------------------------
+
+``benches/logic/tap_reference.sv`` (module ``tap_reference``) follows ``clk``, ``rst_n`` and
+``gain``. Its decode is a table of gains, not the generator's case statement. It checks that
+the gain-100 line alone is high 1 ns after reset entry and a quarter clock after every edge in
+reset, that the line of the code's gain alone is high a quarter clock after every edge once the
+code and ``rst_n`` have stood still for eight rising edges, that no two lines are ever high
+together and no line is ever unknown (1 ps after every change), and that no line rises within
+0.9 of half a clock of a line falling, outside reset entry.
+
 Testbenches
 -----------
 
@@ -65,24 +121,31 @@ Testbenches
      - Fails on
    * - ``tests/rtl/timing_gen_tb.sv``
      - ``make rtl-test``
-     - reset from time zero, release off the clock edges, 460 clocks, reset entry while running,
-       140 clocks
-     - any mismatch of the reference model
+     - reset from time zero with code 6 on the pins, release off the clock edges, 460 clocks,
+       every code changed between edges for 20 clocks each, a change on a clock edge, a code
+       held for one clock, reset entry while running, 140 clocks
+     - any mismatch of either reference model
    * - ``benches/logic/reset_tb.sv``
      - ``benches/logic.py``
-     - seven reset entries, listed below
-     - any unknown on ``ph`` from the first reset entry on, any mismatch of the reference model
+     - seven reset entries, listed below, and every code changed in mid-window
+     - any unknown on ``ph`` or ``tap`` from the first reset entry on, any mismatch of either
+       reference model
    * - ``benches/logic/logic_tb.sv``
      - ``benches/logic.py``
-     - the model ``model/yarrow_cfia.sv`` driven by the timing generator at five DC inputs
-     - an output outside the model's tolerance, any mismatch of the reference model
+     - the model ``model/yarrow_cfia.sv`` driven by the timing generator at five DC inputs at
+       gain 100, then every code with a change in mid-window
+     - an output outside the specification's gain error and offset, any mismatch of either
+       reference model
 
 Reset test
 ~~~~~~~~~~
 
-The clock is unknown for the first 2 us, as at power-up, and then runs at 3.2 MHz. From the
-first reset entry on, ``ph`` is sampled every quarter clock, 1 ps after every change and 1 ps
-after every reset entry, and each line that is x or z counts as one unknown. The test prints
+The clock is unknown for the first 2 us, as at power-up, and then runs at 3.2 MHz. The gain pins
+are unknown for the first microsecond and then carry code 5. From the first reset entry on,
+``ph`` and ``tap`` are sampled every quarter clock, 1 ps after every change and 1 ps after every
+reset entry, and each line that is x or z counts as one unknown. After the first release every
+code from 0 to 7 is applied in turn, each a few clocks into stage a's steering window and a
+third of a half clock after an edge. The test prints
 ``reset_unknowns``, the number of samples and resets, and the mismatches of the reference model.
 
 .. list-table::
@@ -120,11 +183,11 @@ The run ends 128 clocks, two periods of the table, after the last release.
 Bench around the model
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The timing generator drives the 14 phase lines of the real-number model. Reset is held for
-10 us and released off the clock edges. The differential input then steps through the levels
-below, split evenly about 0 V (``inp`` = +vd/2, ``inn`` = -vd/2), with ``ref`` at 0.2 V. Each level
-lasts 120 us. The output is averaged over the last 80 us of it, two whole chop periods, so the
-first reading starts 40 us after release.
+The timing generator drives the 14 phase lines and the seven tap lines of the real-number
+model. Reset is held for 10 us and released off the clock edges with code 3 on the pins. The
+differential input then steps through the five levels below at a gain of 100, split evenly about
+0 V (``inp`` = +vd/2, ``inn`` = -vd/2), with ``ref`` at 0.2 V. Each level is read over two whole
+chop periods (80 us) after 40 us.
 
 .. list-table::
    :header-rows: 1
@@ -142,20 +205,19 @@ first reading starts 40 us after release.
      - 10
      - 2
 
-A level fails when the average of out - ref differs from 100 vd by more than the model's own
-``tolerance``, read just before the next level is applied, or when that tolerance is not a
-positive value below 1 V. The model steps once per phase window and holds ``out`` at the value
-that ends each window. The average is therefore integrated window by window from the model's
-closed-form output (its ``stepped`` event, window bounds and ``area`` function), and the next
-level's input step ends the last window of a reading. The model runs with its noise on,
-``+seed=1`` and ``+az_start=0`` (C_AZ starting settled).
+Then every code from 0 to 7 is applied in turn, each a few microseconds off the phase edges and
+so in the middle of a window, together with an input that gives 0.8 V of output for the even
+codes and 0.2 V for the odd ones. Each is read over two chop periods from 300 us after the
+change, the time after which the datasheet states a new gain valid.
 
-The model's tolerance includes its own gain's departure from 100, so this check does not judge
-the amplifier's gain. It judges that the phase lines drive the amplifier as intended. A scratch
-run of the bench that compared the output with a gain of 98 instead of 100 failed three of the
-five levels, so an error of 2% at the output is seen; no run with a broken phase sequence has
-been made for the level check alone. The gain is judged by the rows gain_error and function on
-transistors, and the model's gain by model_gain_match.
+A reading fails when the average of out - ref differs from G vd by more than 2% of G vd plus
+G times 20 uV, the specification's gain error and offset at the nominal gain G of the selected
+code. The model's own gain and tolerance play no part, so a model or a decode with the wrong
+gain fails. The model steps once per phase window and holds ``out`` at the value that ends each
+window, so the average is integrated window by window from its closed-form output (its
+``stepped`` event, window bounds and ``area`` function), and a 1 nV nudge of ``inp`` at the end
+of each reading ends the model's last window. The model runs without noise (``+noise=0``), with
+``+az_start=0`` (C_AZ starting settled), so the check is deterministic.
 
 The logic bench
 ---------------
@@ -172,7 +234,7 @@ order:
 It prints ``failures``, the failures of the bench around the model plus the mismatches of the
 reference model in the reset test, and ``reset_unknowns``. It exits non-zero when a source file
 is missing, Icarus fails to compile or a run ends with a non-zero status, the parameter run
-fails, a figure line is missing or repeated, fewer than five levels were read, or a testbench
+fails, a figure line is missing or repeated, fewer than 13 readings were made, or a testbench
 checked nothing.
 
 Flow
@@ -233,6 +295,8 @@ the flow run below gave a setup slack of 153.18 ns and 153.56 ns and a hold slac
    * - ``rst_n``
      - one-period maximum delay without clock latency and no hold check, because it asserts
        asynchronously and is released through the synchroniser
+   * - ``gain[2:0]``
+     - the same as ``rst_n``, because the pins are asynchronous and pass two registers
 
 ``flow/run.py`` reads the figures from the reports of the run. A missing report or section, or
 a line that cannot be read, stops it with a non-zero status.
@@ -271,6 +335,10 @@ Planted fault
 ``tests/faults/logic_no_break.patch`` lets stage a's op line bypass the half-clock delay as ci
 does, so op rises on the same rising edge on which dm falls and the handover from dm to op has
 no break. The configuration's ``[[fault]]`` entry holds it to the row logic_bench.
+
+``tests/faults/tap_decode_swapped.patch`` swaps codes 0 and 1 in the tap decode, so code 0
+selects a gain of 20 and code 1 a gain of 10. Its ``[[fault]]`` entry holds it to the row
+gain_error_gains, whose bench reads the tap lines that the generator raises for each code.
 
 Results
 -------

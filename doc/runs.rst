@@ -42,6 +42,11 @@ the input stage or the nulling integrator changes.
      - tt, ss_cold sample 12
      - the bench's reading within 0.0076 uV (tt) and 0.033 uV (ss_cold sample 12) of the
        settled one, met (at most 0.5 uV)
+   * - ``make gains-run``
+     - stability, noise, steps (``benches/runs/gains.toml``, extracted stages)
+     - tt, every gain
+     - margins of at least 66.5 deg, white noise 46.4 to 53.7 nV/rtHz, settling of a 1 V step
+       from 2.6 us (gain 20) to 134 us (gain 1000), not settled at gain 10
 
 Read-back of 1 uV
 -----------------
@@ -199,3 +204,85 @@ one). The CMRR is therefore resolution-limited and is stated as a bound. A chang
 plus twice the 0.024 uV that a reading may be off gives at most 0.061 uV over 0.1 V, so the
 CMRR is at least 124 dB. Each transient at the tight tolerance took 269 to 319 s of analysis
 time against 30 to 45 s at the bench's own, with other runs beside it.
+
+Every gain
+----------
+
+``make gains-run`` runs, at tt (1.8 V, 27 C) and on every tap from gain 10 to 1000, the
+stability and noise decks of ``signoff/yarrow.toml`` with their ``gain`` parameter set by
+``--at gain=...``, and the ``steps`` bench of ``benches/runs/gains.toml``. The steps bench
+(``python3 benches/gains.py steps``) takes the tap line of each code from the timing generator
+in Icarus, builds the settled-start generator with that tap on, and runs the step deck with an
+input step of 1/G V, so that the output steps by 1 V. The transient runs 250 us past the step,
+and the final level is the mean of the last 40 us. Settling is to 2% of the measured step,
+spikes included. Both stages are the extraction of the drawn stage, every other cell its
+schematic. The figures come from ``make gains-run`` on the divider with its seven switched
+taps and the 10 kOhm zero resistor in series with C_M1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gain
+     - Main loop PM
+     - Internal loops PM (worst)
+     - White noise
+     - Output step
+     - Settling to 2%
+     - Largest spike, last 40 us
+   * - 10
+     - 66.5 deg
+     - 72.0 deg
+     - 53.7 nV/rtHz
+     - 1.0010 V
+     - not settled (247 us, end of run)
+     - 23.1 mV
+   * - 20
+     - 78.7 deg
+     - 76.2 deg
+     - 50.3 nV/rtHz
+     - 1.0002 V
+     - 2.6 us
+     - 8.5 mV
+   * - 50
+     - 85.6 deg
+     - 79.0 deg
+     - 48.0 nV/rtHz
+     - 0.9998 V
+     - 6.5 us
+     - 1.12 mV
+   * - 100
+     - 87.8 deg
+     - 79.9 deg
+     - 47.1 nV/rtHz
+     - 0.9997 V
+     - 13.3 us
+     - 0.21 mV
+   * - 200
+     - 88.9 deg
+     - 80.4 deg
+     - 46.7 nV/rtHz
+     - 0.9996 V
+     - 27.0 us
+     - 0.09 mV
+   * - 500
+     - 89.6 deg
+     - 80.7 deg
+     - 46.4 nV/rtHz
+     - 0.9996 V
+     - 68.0 us
+     - 0.09 mV
+   * - 1000
+     - 89.8 deg
+     - 80.8 deg
+     - 46.4 nV/rtHz
+     - 0.9981 V
+     - 134.0 us
+     - 0.98 mV
+
+Settling above gain 100 grows with the gain, because the main loop's crossing falls with the
+feedback factor (near 6 kHz at gain 1000). At gain 10 the output carries spikes of 23 mV at the
+phase edges and never stays inside the 2% band, as ``doc/notes/gain-10-switching-spikes.rst``
+describes. The white noise rises at low gain with the divider's own noise at fb (45 kOhm of
+source resistance at gain 10 against 4.95 kOhm at gain 100). The spikes were read from the
+same run's waveforms, with the function that ``benches/gains.py`` now prints as
+``spike_mv_G``. The steps bench took 657 s of CPU.

@@ -17,6 +17,11 @@ set_load 0.01 [all_outputs]
 set_max_delay -ignore_clock_latency -from [get_ports rst_n] $period
 set_false_path -hold -from [get_ports rst_n]
 
+# the gain pins are asynchronous and pass a two-register synchroniser, so they get the
+# same bound
+set_max_delay -ignore_clock_latency -from [get_ports {gain[*]}] $period
+set_false_path -hold -from [get_ports {gain[*]}]
+
 # every phase line settles before the next rising edge
 set_output_delay -max 0 -clock clk [all_outputs]
 set_output_delay -min 0 -clock clk [all_outputs]

@@ -1,8 +1,16 @@
-.subckt gain_div vss top tap bot
+.subckt gain_div vss top fb bot g10 g20 g50 g100 g200 g500 g1000
 
-* 5 kOhm units, 2 um wide
-* tap for a gain of 100: R1 is xr_1 to xr_99 in series, R2 is xr_100 to xr_108 as three groups of
-* three in parallel in series, so that R2 has the unit of R1 and shares its common centroid
+* 5 kOhm units, 2 um wide, 500 kOhm from top to bot
+* tap    R2 (kOhm)  units between the tap and bot
+* t10    50         xr_91 to xr_136
+* t20    25         xr_96 to xr_136
+* t50    10         xr_99 to xr_136
+* t100   5          xr_100 to xr_136
+* t200   2.5        xr_102 to xr_136
+* t500   1          xr_117 to xr_136
+* t1000  0.5        xr_127 to xr_136
+
+* R1 at gain 10
 xr_1 top r1 vss sky130_fd_pr__res_high_po w=2 l=29.57
 xr_2 r1 r2 vss sky130_fd_pr__res_high_po w=2 l=29.57
 xr_3 r2 r3 vss sky130_fd_pr__res_high_po w=2 l=29.57
@@ -92,27 +100,71 @@ xr_86 r85 r86 vss sky130_fd_pr__res_high_po w=2 l=29.57
 xr_87 r86 r87 vss sky130_fd_pr__res_high_po w=2 l=29.57
 xr_88 r87 r88 vss sky130_fd_pr__res_high_po w=2 l=29.57
 xr_89 r88 r89 vss sky130_fd_pr__res_high_po w=2 l=29.57
-xr_90 r89 r90 vss sky130_fd_pr__res_high_po w=2 l=29.57
-xr_91 r90 r91 vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_90 r89 t10 vss sky130_fd_pr__res_high_po w=2 l=29.57
+
+* taps 10 to 100, units in series
+xr_91 t10 r91 vss sky130_fd_pr__res_high_po w=2 l=29.57
 xr_92 r91 r92 vss sky130_fd_pr__res_high_po w=2 l=29.57
 xr_93 r92 r93 vss sky130_fd_pr__res_high_po w=2 l=29.57
 xr_94 r93 r94 vss sky130_fd_pr__res_high_po w=2 l=29.57
-xr_95 r94 r95 vss sky130_fd_pr__res_high_po w=2 l=29.57
-xr_96 r95 r96 vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_95 r94 t20 vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_96 t20 r96 vss sky130_fd_pr__res_high_po w=2 l=29.57
 xr_97 r96 r97 vss sky130_fd_pr__res_high_po w=2 l=29.57
-xr_98 r97 r98 vss sky130_fd_pr__res_high_po w=2 l=29.57
-xr_99 r98 tap vss sky130_fd_pr__res_high_po w=2 l=29.57
-xr_100 tap r100 vss sky130_fd_pr__res_high_po w=2 l=29.57
-xr_101 tap r100 vss sky130_fd_pr__res_high_po w=2 l=29.57
-xr_102 tap r100 vss sky130_fd_pr__res_high_po w=2 l=29.57
-xr_103 r100 r101 vss sky130_fd_pr__res_high_po w=2 l=29.57
-xr_104 r100 r101 vss sky130_fd_pr__res_high_po w=2 l=29.57
-xr_105 r100 r101 vss sky130_fd_pr__res_high_po w=2 l=29.57
-xr_106 r101 bot vss sky130_fd_pr__res_high_po w=2 l=29.57
-xr_107 r101 bot vss sky130_fd_pr__res_high_po w=2 l=29.57
-xr_108 r101 bot vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_98 r97 t50 vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_99 t50 t100 vss sky130_fd_pr__res_high_po w=2 l=29.57
+
+* taps 200 to 1000, units in parallel
+xr_100 t100 t200 vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_101 t100 t200 vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_102 t200 m200 vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_103 t200 m200 vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_104 t200 m200 vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_105 t200 m200 vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_106 t200 m200 vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_107 t200 m200 vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_108 t200 m200 vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_109 t200 m200 vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_110 t200 m200 vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_111 t200 m200 vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_112 m200 t500 vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_113 m200 t500 vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_114 m200 t500 vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_115 m200 t500 vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_116 m200 t500 vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_117 t500 t1000 vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_118 t500 t1000 vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_119 t500 t1000 vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_120 t500 t1000 vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_121 t500 t1000 vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_122 t500 t1000 vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_123 t500 t1000 vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_124 t500 t1000 vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_125 t500 t1000 vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_126 t500 t1000 vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_127 t1000 bot vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_128 t1000 bot vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_129 t1000 bot vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_130 t1000 bot vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_131 t1000 bot vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_132 t1000 bot vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_133 t1000 bot vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_134 t1000 bot vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_135 t1000 bot vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr_136 t1000 bot vss sky130_fd_pr__res_high_po w=2 l=29.57
+
+* Tap switches in series with fb, which only drives gates, so no divider current flows
+* through them. 30 squares keep R_on near 250 Ohm at ss_cold, which adds under 0.3 nV/rtHz
+* to the 9 nV/rtHz of 5 kOhm. With the gate at 0 and both ends at 0.2 V or more, an off
+* switch leaks about 2.4 pA at ff_hot.
+xs_10 t10 g10 fb vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xs_20 t20 g20 fb vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xs_50 t50 g50 fb vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xs_100 t100 g100 fb vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xs_200 t200 g200 fb vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xs_500 t500 g500 fb vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xs_1000 t1000 g1000 fb vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * wire load estimate
-cw_tap tap vss 20f
+cw_fb fb vss 20f
 
-.ends
+.ends gain_div

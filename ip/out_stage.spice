@@ -20,8 +20,12 @@ xgate_p gate_p gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.56 l=0.5 nf=1 ad=1
 xout_p out gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=71.14 l=0.5 nf=1 ad=20.63 as=20.63 pd=142.9 ps=142.9
 
 * C_M1, bottom plate on the output
-xcm1_1 in out sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xcm1_2 in out sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcm1_1 cm1 out sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcm1_2 cm1 out sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* 10 kOhm in series with C_M1 puts a zero near 8 MHz, which gives the Miller loop its
+* margin at gain 10, where the fast main loop adds its own lag to it
+xrz_1 in rz vss sky130_fd_pr__res_high_po w=2 l=29.57
+xrz_2 rz cm1 vss sky130_fd_pr__res_high_po w=2 l=29.57
 
 * wire load estimate
 cw_gate_p gate_p vss 20f

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Parameters of the real-number model, from block runs at the corner that signoff gives."""
+"""Parameters of the real-number model, each from a run of its own block at the corner that signoff gives."""
 
 import argparse
 import math
 import os
 import pathlib
+import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -14,18 +15,24 @@ import measure  # noqa: E402
 import variants  # noqa: E402
 
 BLOCKS = ROOT / "model" / "blocks"
-AMPLIFYING = "xstage_a"
-LOW, HIGH = 1e-3, 9e-3
+GAINS = (10, 20, 50, 100, 200, 500, 1000)
+SAMPLES = range(1, 13)
+REF = 0.2
+LOW = 1e-3
 MID_HZ = 1e3
 WHITE_HZ = 1e4
 FLICKER_HZ = 1.0
 SWEEP_POINTS = 11
+RANGE_FRACTION = 0.1
+TAP_LINES = ["g10", "g20", "g50", "g100", "g200", "g500", "g1000"]
 
 NAMES = [
-    "gm_in", "gm_fb", "gm_az", "r_out", "vos_stage", "beta", "c_m2", "z_mid", "vos_mid",
-    "c_az", "z_int", "vos_int", "q_handover",
+    "gm_in", "gm_fb", "gm_az", "r_out", "vos_stage_a", "vos_stage_b",
+    *[f"beta_{gain}" for gain in GAINS],
+    "c_m2", "z_mid", "vos_mid", "c_az", "z_int", "tau_int", "vos_int_a", "vos_int_b", "az_limit", "q_handover",
     "en_stage_white", "en_stage_flicker", "en_rest_white", "en_rest_flicker",
-    "quadratic_in", "cubic_in", "quadratic_fb", "cubic_fb", "tau_int",
+    *[f"en_div_{gain}" for gain in GAINS],
+    "quadratic_in", "cubic_in", "quadratic_fb", "cubic_fb", "sample",
 ]
 
 
@@ -127,9 +134,9 @@ def read_raw(path):
     return {name: numbers[index::count] for index, name in enumerate(names)}
 
 
-def noise_split(raw, frequency):
-    """Input-referred densities at one frequency of the amplifying stage and of the rest,
-    each split into thermal and flicker, from the generators of a .noise listing."""
+def noise_split(raw, frequency, inside):
+    """Input-referred densities at one frequency of the generators inside the named instance
+    and of the others, each split into thermal and flicker, from a .noise listing."""
     frequencies = raw.get("frequency", [])
     matches = [index for index, value in enumerate(frequencies) if abs(value / frequency - 1) < 1e-6]
     if len(matches) != 1:
@@ -148,9 +155,9 @@ def noise_split(raw, frequency):
     totals = {name[:position] for name in generators for position, letter in enumerate(name)
               if letter in "._" and name[:position] in listed}
     leaves = [name for name in generators if name not in totals]
-    power = {("stage", "thermal"): 0.0, ("stage", "flicker"): 0.0, ("rest", "thermal"): 0.0, ("rest", "flicker"): 0.0}
+    power = {(where, kind): 0.0 for where in ("inside", "outside") for kind in ("thermal", "flicker")}
     for name in leaves:
-        where = "stage" if f".{AMPLIFYING}." in name else "rest"
+        where = "inside" if f".{inside}." in name else "outside"
         kind = "flicker" if name.endswith("1overf") else "thermal"
         power[where, kind] += finite(raw[name][index], name) ** 2
     total = sum(power.values())
@@ -227,80 +234,223 @@ def feedforward(integrator, leak, frequency):
     return ((1 / integrator).real + leak / (leak ** 2 + omega_c ** 2)) * capacitance
 
 
-def closed_loop(amplify):
-    """Closed-loop values from amplify.txt that the stage runs start from."""
-    names = ["held_p", "held_n", "int_p", "int_n", "ref_0", "fb_1", "fb_9", "top_1", "top_9",
-             "mid_1", "mid_9", "midp_1", "midn_1", "ref_1"]
-    return {name: scalar(amplify, name, "amplify.txt") for name in names}
+def range_limit(inputs, outputs, gain, fraction=RANGE_FRACTION):
+    """Smaller |output| on either side of the balance at which the incremental gain of a DC
+    sweep has fallen to the fraction of its gain at the balance."""
+    if len(inputs) != len(outputs) or len(inputs) < 5:
+        raise ParameterError(f"range: {len(inputs)} sweep points, at least 5 needed")
+    if any(later <= earlier for earlier, later in zip(inputs, inputs[1:])):
+        raise ParameterError("range: the sweep does not rise")
+    slopes = [(outputs[index + 1] - outputs[index]) / (inputs[index + 1] - inputs[index])
+              for index in range(len(inputs) - 1)]
+    middles = [(outputs[index + 1] + outputs[index]) / 2 for index in range(len(inputs) - 1)]
+    threshold = fraction * abs(gain)
+    centre = min(range(len(middles)), key=lambda index: abs(middles[index]))
+    if abs(slopes[centre]) < threshold:
+        raise ParameterError("range: the sweep is flat at its balance")
+    limits = []
+    for direction in (1, -1):
+        index = centre
+        while 0 <= index + direction < len(slopes) and abs(slopes[index + direction]) >= threshold:
+            index += direction
+        if not 0 <= index + direction < len(slopes):
+            raise ParameterError("range: the gain does not fall far enough inside the sweep")
+        inner, outer = abs(slopes[index]), abs(slopes[index + direction])
+        share = (inner - threshold) / (inner - outer)
+        limits.append(abs(middles[index] + share * (middles[index + direction] - middles[index])))
+    return min(limits)
 
 
-def parameters(amplify, stage, raw, charge):
-    """Every model parameter from the block outputs."""
-    loop = closed_loop(amplify)
-    where = "stage.txt"
-    inputs = {key: scalar(stage, f"input_{key}", where) for key in ("1_low", "1_high", "9_low", "9_high")}
-    feedbacks = {key: scalar(stage, f"feedback_{key}", where) for key in inputs}
-    currents = {key: scalar(stage, f"current_{key}", where) for key in inputs}
-    gates = [scalar(stage, f"gates_{step}", where) for step in range(4)]
-    grounds = [scalar(stage, f"ground_{step}", where) for step in (0, 3)]
-    steps = [scalar(stage, f"current_{step}", where) for step in range(4)]
-    sweeps = {kind: ([scalar(stage, f"sweep_{kind}_{index}", where) for index in range(SWEEP_POINTS)],
-                     [scalar(stage, f"sweep_{kind}_current_{index}", where) for index in range(SWEEP_POINTS)])
+def divider_values(printed, where="divider.txt"):
+    """Tap ratio (fb - bot) / (top - bot), as a secant over two top levels, and the white
+    density at fb for each gain."""
+    beta, noise = {}, {}
+    for gain in GAINS:
+        top = [scalar(printed, f"top_{gain}_{level}", where) for level in (1, 9)]
+        fb = [scalar(printed, f"fb_{gain}_{level}", where) for level in (1, 9)]
+        if top[1] == top[0]:
+            raise ParameterError(f"{where}: top does not move at gain {gain}")
+        beta[gain] = positive((fb[1] - fb[0]) / (top[1] - top[0]), f"beta_{gain}")
+        noise[gain] = positive(scalar(printed, f"noise_{gain}", where), f"en_div_{gain}")
+    return beta, noise
+
+
+def mid_values(printed, where="mid.txt"):
+    """Level of vvg, offset at out = ref, gain from (midp - midn) to out and C_M2 of the miller stage."""
+    tops = {level: scalar(printed, f"top_{level}", where) for level in (0, 1, 9)}
+    mids = {level: scalar(printed, f"mid_{level}", where) for level in (0, 1, 9)}
+    if mids[9] == mids[1]:
+        raise ParameterError(f"{where}: midp - midn does not move")
+    mid = admittance([MID_HZ], [scalar(printed, "mid_re", where)], [scalar(printed, "mid_im", where)], MID_HZ)
+    return {
+        "vvg": positive(scalar(printed, "vvg", where), "vvg"),
+        "vcmi": positive(scalar(printed, "vcmi", where), "vcmi"),
+        "vos_mid": mids[0],
+        "offset_top": tops[0],
+        "a_mid": positive(abs((tops[9] - tops[1]) / (mids[9] - mids[1])), "mid gain"),
+        # mid_stage integrates upwards and null_int downwards
+        "c_m2": positive(mid.imag / (2 * math.pi * MID_HZ), "c_m2"),
+    }
+
+
+def stage_values(printed, where="stage.txt"):
+    """Transconductances, output resistance and curvature of the stage at its own balance."""
+    keys = ("1_low", "1_high", "9_low", "9_high")
+    inputs = {key: scalar(printed, f"input_{key}", where) for key in keys}
+    feedbacks = {key: scalar(printed, f"feedback_{key}", where) for key in keys}
+    currents = {key: scalar(printed, f"current_{key}", where) for key in keys}
+    gates = [scalar(printed, f"gates_{step}", where) for step in range(4)]
+    grounds = [scalar(printed, f"ground_{step}", where) for step in (0, 3)]
+    steps = [scalar(printed, f"current_{step}", where) for step in range(4)]
+    sweeps = {kind: ([scalar(printed, f"sweep_{kind}_{index}", where) for index in range(SWEEP_POINTS)],
+                     [scalar(printed, f"sweep_{kind}_current_{index}", where) for index in range(SWEEP_POINTS)])
               for kind in ("input", "feedback")}
     quadratic_in, cubic_in, residual_in = curvature(*sweeps["input"])
     quadratic_fb, cubic_fb, residual_fb = curvature(*sweeps["feedback"])
 
-    # secants over the corners of the input and feedback ranges, each averaged over the other input
+    # secants over the two inputs and the two balances, each averaged over the other
     gm_in = sum((currents[f"9_{level}"] - currents[f"1_{level}"]) / (inputs[f"9_{level}"] - inputs[f"1_{level}"])
                 for level in ("low", "high")) / 2
     gm_fb = sum((currents[f"{level}_low"] - currents[f"{level}_high"])
                 / (feedbacks[f"{level}_high"] - feedbacks[f"{level}_low"]) for level in ("1", "9")) / 2
-    gm_az = (steps[1] - steps[2]) / (gates[1] - gates[2])
-    r_out = -(grounds[1] - grounds[0]) / (steps[3] - steps[0])
-    raw_current = steps[0] - gm_az * gates[0]
-    beta = (loop["fb_9"] - loop["fb_1"]) / (loop["top_9"] - loop["top_1"])
-    mid_gain = abs((loop["top_9"] - loop["top_1"]) / (loop["mid_9"] - loop["mid_1"]))
-
-    frequencies = vector(amplify, "ac_frequency", 3, "amplify.txt")
-    mid = admittance(frequencies, vector(amplify, "mid_re", 3), vector(amplify, "mid_im", 3), MID_HZ)
-    integrator = admittance(frequencies, vector(amplify, "int_re", 3), vector(amplify, "int_im", 3), MID_HZ)
-    integrator_dc = admittance(frequencies, vector(amplify, "int_re", 3), vector(amplify, "int_im", 3), frequencies[0])
-
-    white = noise_split(raw, WHITE_HZ)
-    flicker = noise_split(raw, FLICKER_HZ)
-
-    values = {
-        "gm_in": positive(gm_in, "gm_in"),
+    gm_in = positive(gm_in, "gm_in")
+    balance = {level: scalar(printed, f"balance_{level}", where) for level in (1, 9)}
+    residual = max(abs(scalar(printed, f"balance_current_{level}", where)) for level in (1, 9))
+    if residual > gm_in * 1e-9:
+        raise ParameterError(f"{where}: the balance leaves {residual:.3g} A")
+    return {
+        "gm_in": gm_in,
         "gm_fb": positive(gm_fb, "gm_fb"),
-        "gm_az": positive(gm_az, "gm_az"),
-        "r_out": positive(r_out, "r_out"),
-        "vos_stage": finite(raw_current / gm_in, "vos_stage"),
-        "beta": positive(beta, "beta"),
-        # mid_stage integrates upwards and null_int downwards
-        "c_m2": positive(mid.imag / (2 * math.pi * MID_HZ), "c_m2"),
-        "z_mid": positive(mid_gain * r_out, "z_mid"),
-        "vos_mid": loop["mid_1"],
-        "c_az": positive(-integrator.imag / (2 * math.pi * MID_HZ), "c_az"),
-        "z_int": positive(1 / abs(integrator_dc), "z_int"),
-        "vos_int": loop["int_p"] - loop["int_n"],
-        "q_handover": finite(charge, "q_handover"),
-        "en_stage_white": positive(white["stage", "thermal"], "en_stage_white"),
-        "en_stage_flicker": positive(flicker["stage", "flicker"], "en_stage_flicker"),
-        "en_rest_white": positive(white["rest", "thermal"], "en_rest_white"),
-        "en_rest_flicker": positive(flicker["rest", "flicker"], "en_rest_flicker"),
+        "gm_az": positive((steps[1] - steps[2]) / (gates[1] - gates[2]), "gm_az"),
+        "r_out": positive(-(grounds[1] - grounds[0]) / (steps[3] - steps[0]), "r_out"),
         "quadratic_in": finite(quadratic_in, "quadratic_in"),
         "cubic_in": finite(cubic_in, "cubic_in"),
         "quadratic_fb": finite(quadratic_fb, "quadratic_fb"),
         "cubic_fb": finite(cubic_fb, "cubic_fb"),
+        "balance_low": balance[1],
+        "balance_high": balance[9],
+        "fit_residual": max(residual_in, residual_fb),
+    }
+
+
+def integrator_values(printed, where="integrator.txt"):
+    """C_AZ, DC transimpedance, feed-forward time and output range of null_int."""
+    frequencies = vector(printed, "ac_frequency", 3, where)
+    real, imaginary = vector(printed, "int_re", 3, where), vector(printed, "int_im", 3, where)
+    integrator = admittance(frequencies, real, imaginary, MID_HZ)
+    integrator_dc = admittance(frequencies, real, imaginary, frequencies[0])
+    gain = finite(scalar(printed, "gain", where), "null_int gain")
+    inputs, outputs = printed.get("sweep_in", []), printed.get("sweep_out", [])
+    count = len(inputs)
+    inputs, outputs = vector(printed, "sweep_in", count, where), vector(printed, "sweep_out", count, where)
+    return {
+        "c_az": positive(-integrator.imag / (2 * math.pi * MID_HZ), "c_az"),
+        "z_int": positive(1 / abs(integrator_dc), "z_int"),
         "tau_int": finite(feedforward(integrator, abs(integrator_dc), MID_HZ), "tau_int"),
+        "az_limit": positive(range_limit(inputs, outputs, gain), "az_limit"),
+        "gain": gain,
     }
+
+
+def zeroing_values(printed, where="zeroing.txt"):
+    """Levels and raw readings of the zeroing deck, the stage currents still in A."""
+    names = ["top", "vos_mid", "raw_a", "raw_b", "in_a", "in_b", "out_a", "out_b",
+             "level_a", "level_b", "output_a", "output_b"]
+    return {name: scalar(printed, name, where) for name in names}
+
+
+def sample_offsets(zeroing, gm_in, int_gain):
+    """Raw offsets of one sample: the stages' referred to the input by gm_in, each null_int's
+    as the input at which its outputs would be equal, and the miller stage's at out = ref."""
+    if int_gain == 0:
+        raise ParameterError("null_int has no gain")
+    return {
+        "vos_stage_a": zeroing["raw_a"] / gm_in,
+        "vos_stage_b": zeroing["raw_b"] / gm_in,
+        "vos_int_a": zeroing["in_a"] - zeroing["out_a"] / int_gain,
+        "vos_int_b": zeroing["in_b"] - zeroing["out_b"] / int_gain,
+        "vos_mid": zeroing["vos_mid"],
+    }
+
+
+def worst_sample(offsets):
+    """Seed whose larger stage offset is the largest; the first such seed on a tie."""
+    if not offsets:
+        raise ParameterError("no mismatch sample")
+    return max(sorted(offsets), key=lambda seed: (max(abs(offsets[seed]["vos_stage_a"]),
+                                                      abs(offsets[seed]["vos_stage_b"])), -seed))
+
+
+def sample_header(text, seed):
+    """The corner's header with mismatch on and its own seed, as signoff writes a sample's."""
+    switched, count = re.subn(r"(?m)^\.param MC_MM_SWITCH=0[ \t]*$", ".param MC_MM_SWITCH=1", text)
+    if count != 1:
+        raise ParameterError(f"header: {count} lines '.param MC_MM_SWITCH=0', one expected")
+    seeded, count = re.subn(r"(?m)^\.option seed=\d+[ \t]*$", f".option seed={seed}", switched)
+    if count != 1:
+        raise ParameterError(f"header: {count} lines '.option seed=N', one expected")
+    return seeded
+
+
+def divider_ports(netlist):
+    """Ports of gain_div in the netlist; the divider deck needs the tap lines."""
+    found = re.findall(r"(?im)^\.subckt\s+gain_div\s+(.*)$", pathlib.Path(netlist).read_text())
+    if len(found) != 1:
+        raise ParameterError(f"{netlist}: {len(found)} definitions of gain_div")
+    ports = found[0].split()
+    if ports != ["vss", "top", "fb", "bot", *TAP_LINES]:
+        raise ParameterError(f"{netlist}: gain_div has ports {' '.join(ports)}, not the tap lines the divider deck drives")
+    return ports
+
+
+def noise_values(stage_raw, mid_raw, gm_in, r_out):
+    """Thermal density at 10 kHz and flicker density at 1 Hz, referred to the input, of the
+    amplifying stage and of the rest: the stage deck's bias and cmfb, and the miller stage,
+    whose own input-referred noise drives a current through r_out, so it is divided by gm_in r_out."""
+    values = {}
+    for name, frequency, kind in (("white", WHITE_HZ, "thermal"), ("flicker", FLICKER_HZ, "flicker")):
+        stage = noise_split(stage_raw, frequency, "xstage")
+        mid = noise_split(mid_raw, frequency, "xdiv")
+        values[f"en_stage_{name}"] = positive(stage["inside", kind], f"en_stage_{name}")
+        rest = math.hypot(stage["outside", kind], mid["outside", kind] / (gm_in * r_out))
+        values[f"en_rest_{name}"] = positive(rest, f"en_rest_{name}")
+    stage = noise_split(stage_raw, WHITE_HZ, "xstage")
+    return values, {"flicker of the stage at 10 kHz, V/rtHz": stage["inside", "flicker"]}
+
+
+def parameters(blocks):
+    """Every model parameter, and a few checks, from the parsed block outputs."""
+    beta, en_div = divider_values(blocks["divider"])
+    mid = mid_values(blocks["mid"])
+    stage = stage_values(blocks["stage"])
+    integrator = integrator_values(blocks["integrator"])
+    noise, noise_checks = noise_values(blocks["stage_noise"], blocks["mid_noise"], stage["gm_in"], stage["r_out"])
+    offsets = {seed: sample_offsets(zeroing_values(printed, f"sample {seed}"), stage["gm_in"], integrator["gain"])
+               for seed, printed in blocks["samples"].items()}
+    seed = worst_sample(offsets)
+
+    values = {name: stage[name] for name in ("gm_in", "gm_fb", "gm_az", "r_out", "quadratic_in", "cubic_in",
+                                             "quadratic_fb", "cubic_fb")}
+    values.update({f"beta_{gain}": beta[gain] for gain in GAINS})
+    values.update({f"en_div_{gain}": en_div[gain] for gain in GAINS})
+    values.update({name: integrator[name] for name in ("c_az", "z_int", "tau_int", "az_limit")})
+    values.update(noise)
+    values.update(offsets[seed])
+    values["c_m2"] = mid["c_m2"]
+    values["z_mid"] = mid["a_mid"] * stage["r_out"]
+    values["q_handover"] = finite(blocks["charge"], "q_handover")
+    values["sample"] = float(seed)
+
+    loop = values["z_mid"] * stage["gm_fb"] * beta[100]
     checks = {
-        "closed-loop gain of the operating points": (loop["top_9"] - loop["top_1"]) / (HIGH - LOW),
-        "gm_in / (gm_fb beta)": gm_in / (gm_fb * beta),
-        "flicker of the stage at 10 kHz, V/rtHz": white["stage", "flicker"],
-        "flicker of the rest at 10 kHz, V/rtHz": white["rest", "flicker"],
-        "largest residual of the cubic fits of g_in and g_fb, of the largest current": max(residual_in, residual_fb),
+        "gain 100 of the blocks, gm_in / (gm_fb beta_100) T / (1 + T)": stage["gm_in"] / (stage["gm_fb"] * beta[100]) * loop / (1 + loop),
+        "null_int gain times r_out over z_int": abs(integrator["gain"]) * stage["r_out"] / integrator["z_int"],
+        "largest residual of the cubic fits of g_in and g_fb, of the largest current": stage["fit_residual"],
+        **noise_checks,
     }
+    checks.update({f"sample {seed} stage a, stage b, V": (f"{offsets[seed]['vos_stage_a']:.4g} "
+                                                         f"{offsets[seed]['vos_stage_b']:.4g}")
+                   for seed in sorted(offsets)})
     return values, checks
 
 
@@ -312,11 +462,54 @@ def write_parameters(path, values, comments):
 
 def run_block(deck, work, header, netlist, output, condition):
     text = variants.deck_text(BLOCKS / deck, condition, header, netlist)
-    result = variants.simulate(text, work, output)
-    log = (work / "run.log").read_text(errors="replace")
-    if "Error" in log:
-        raise ParameterError(f"{work / 'run.log'}: ngspice reported an error")
-    return result
+    return variants.simulate(text, work, output)
+
+
+def run_blocks(folder, header, netlist):
+    """Every block run in dependency order, each parsed as it lands."""
+    divider_ports(netlist)
+    blocks = {}
+    run_block("divider.spice", folder / "divider", header, netlist, "divider.txt", {})
+    blocks["divider"] = read_printed(folder / "divider" / "divider.txt")
+
+    run_block("mid.spice", folder / "mid", header, netlist, "mid.txt", {})
+    blocks["mid"] = read_printed(folder / "mid" / "mid.txt")
+    blocks["mid_noise"] = read_raw(folder / "mid" / "noise.raw")
+    mid = mid_values(blocks["mid"])
+
+    # nominal null_int output level gives the stage's g_AZ gates
+    levels = {"ground": mid["vvg"], "common": mid["vvg"], "gate": mid["vcmi"]}
+    run_block("zeroing.spice", folder / "zeroing", header, netlist, "zeroing.txt", levels)
+    nominal = zeroing_values(read_printed(folder / "zeroing" / "zeroing.txt"), "zeroing.txt")
+    levels.update({"common": nominal["output_a"], "gate": nominal["level_a"]})
+    condition = {
+        "vd": LOW, "feedback": LOW, "ref_level": REF,
+        "held_p": nominal["level_a"], "held_n": nominal["level_a"],
+        "int_p": nominal["output_a"], "int_n": nominal["output_a"],
+        "mid_p": mid["vvg"] + mid["vos_mid"] / 2, "mid_n": mid["vvg"] - mid["vos_mid"] / 2,
+    }
+    run_block("stage.spice", folder / "stage", header, netlist, "stage.txt", condition)
+    blocks["stage"] = read_printed(folder / "stage" / "stage.txt")
+    blocks["stage_noise"] = read_raw(folder / "stage" / "noise.raw")
+    stage = stage_values(blocks["stage"])
+
+    run_block("integrator.spice", folder / "integrator", header, netlist, "integrator.txt",
+              {"ground": nominal["output_a"], "r_load": stage["r_out"]})
+    blocks["integrator"] = read_printed(folder / "integrator" / "integrator.txt")
+
+    condition["feedback"] = stage["balance_low"]
+    wave = run_block("handover.spice", folder / "handover", header, netlist, "handover.txt", condition)
+    blocks["charge"] = handover_charge(wave)
+
+    blocks["samples"] = {}
+    text = pathlib.Path(header).read_text()
+    for seed in SAMPLES:
+        work = folder / f"sample_{seed}"
+        work.mkdir(parents=True, exist_ok=True)
+        (work / "header.spice").write_text(sample_header(text, seed))
+        run_block("zeroing.spice", work, (work / "header.spice").resolve(), netlist, "zeroing.txt", levels)
+        blocks["samples"][seed] = read_printed(work / "zeroing.txt")
+    return blocks
 
 
 def main(argv=None):
@@ -328,21 +521,7 @@ def main(argv=None):
         header = variants.environment("SIGNOFF_HEADER")
         netlist = variants.environment("SIGNOFF_NETLIST")
         folder.mkdir(parents=True, exist_ok=True)
-
-        # closed loop first: the stage runs start from its operating point
-        run_block("amplify.spice", folder / "amplify", header, netlist, "amplify.txt", {"vcm": 0.0})
-        amplify = read_printed(folder / "amplify" / "amplify.txt")
-        loop = closed_loop(amplify)
-        condition = {
-            "vd": LOW, "feedback": loop["fb_1"], "ref_level": loop["ref_1"],
-            "held_p": loop["held_p"], "held_n": loop["held_n"], "int_p": loop["int_p"], "int_n": loop["int_n"],
-            "mid_p": loop["midp_1"], "mid_n": loop["midn_1"], "fb_low": loop["fb_1"], "fb_high": loop["fb_9"],
-        }
-        run_block("stage.spice", folder / "stage", header, netlist, "stage.txt", condition)
-        wave = run_block("handover.spice", folder / "handover", header, netlist, "handover.txt", condition)
-
-        values, checks = parameters(amplify, read_printed(folder / "stage" / "stage.txt"),
-                                    read_raw(folder / "amplify" / "noise.raw"), handover_charge(wave))
+        values, checks = parameters(run_blocks(folder, header, netlist))
     except (ParameterError, measure.MeasureError, RuntimeError, OSError) as error:
         print(f"params: {error}", file=sys.stderr)
         return 1
@@ -351,7 +530,8 @@ def main(argv=None):
     comments = [f"model parameters from block runs at corner {corner} "
                 f"(vdd {os.environ.get('SIGNOFF_VDD', '?')} V, {os.environ.get('SIGNOFF_TEMP', '?')} C), "
                 "written by model/params.py"]
-    comments += [f"{name}: {value:.8g}" for name, value in checks.items()]
+    comments += [f"{name}: {value:.8g}" if isinstance(value, float) else f"{name}: {value}"
+                 for name, value in checks.items()]
     write_parameters(folder / "params.txt", values, comments)
     for comment in comments[1:]:
         print(f"params: {comment}", file=sys.stderr)

@@ -13,25 +13,40 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "model" / "model_tb.sv", ROOT / "model" / "yarrow_cfia.sv", ROOT / "rtl" / "timing_gen.sv"]
 
-GAIN_INPUTS = (1.0e-3, 9.0e-3)
+GAINS = (10, 20, 50, 100, 200, 500, 1000)
+GAIN_INPUTS = (0.1, 0.9)
 GAIN_RUN_US = 120.0
 SETTLED_US = 40.0
+AVERAGE_US = 80.0
+CHOP_US = 40.0
 NOISE_SAMPLE_US = 20.0
 NOISE_SKIP_S = 1.0e-3
 NOISE_SEGMENT_S = 0.1
 NOISE_BAND_HZ = 1000.0
 NOISE_TRANSFER_HZ = 5000.0
-NOISE_LOW_SEGMENT_S = 0.5
-NOISE_LOW_BAND_HZ = (4.0, 10.0)
+FLICKER_SAMPLE_US = 1000.0
+FLICKER_SEGMENT_S = 4.0
+FLICKER_BAND_HZ = (0.5, 10.0)
 SPECTRUM_AVERAGES = 12
 TRANSFER_STEPS = 21
 TRANSFER_FULL_SCALE = 10.0e-3
 CONVERGE_RUN_US = 200.0
 CONVERGE_DISPLACE_UV = 2000.0
-PARAMETERS = ("gm_in", "gm_fb", "gm_az", "r_out", "vos_stage", "beta", "c_m2", "z_mid", "vos_mid",
-              "c_az", "z_int", "vos_int", "q_handover", "en_stage_white", "en_stage_flicker",
-              "en_rest_white", "en_rest_flicker", "quadratic_in", "cubic_in", "quadratic_fb", "cubic_fb",
-              "tau_int")
+LEAST_RESET_US = 70.0
+CONVERGE_FROM_ZERO_US = 1000.0
+CONVERGE_BAND_V = 1.0e-6
+GAIN_STEPS = ((100, 1000), (1000, 10), (10, 100))
+GAIN_STEP_INPUT = 0.5e-3
+GAIN_STEP_AT_US = 400.0
+GAIN_STEP_RUN_US = 1000.0
+GAIN_STEP_FINAL_US = 160.0
+GAIN_STEP_BAND = 0.01
+PARAMETERS = ("gm_in", "gm_fb", "gm_az", "r_out", "vos_stage_a", "vos_stage_b",
+              *(f"beta_{gain}" for gain in GAINS), "c_m2", "z_mid", "vos_mid", "c_az", "z_int", "tau_int",
+              "vos_int_a", "vos_int_b", "az_limit", "q_handover", "en_stage_white", "en_stage_flicker",
+              "en_rest_white", "en_rest_flicker", *(f"en_div_{gain}" for gain in GAINS),
+              "quadratic_in", "cubic_in", "quadratic_fb", "cubic_fb", "sample")
+TRAILER = ("gain", "tolerance", "az_limit", "v_az_a", "v_az_b", "settled_az_a", "settled_az_b")
 
 
 class ModelError(Exception):
@@ -115,14 +130,14 @@ def load(path):
             fields = line[1:].split()
             if fields == ["end"]:
                 ended = True
-            elif len(fields) == 2 and fields[0] in ("gain", "tolerance"):
+            elif len(fields) == 2 and fields[0] in TRAILER:
                 trailer[fields[0]] = parse_number(fields[1], path, number)
             continue
         fields = line.split()
         if len(fields) != 3:
             raise ModelError(f"{path} line {number} cannot be read")
         rows.append([parse_number(field, path, number) for field in fields])
-    if not ended or "gain" not in trailer or "tolerance" not in trailer:
+    if not ended or any(name not in trailer for name in TRAILER):
         raise ModelError(f"{path} stops early")
     if not rows:
         raise ModelError(f"{path} has no samples")
@@ -227,45 +242,60 @@ def seed_after(seed, steps):
 
 # modes
 
-def gain_mode(arguments, image, folder):
+def gain_code(gain):
+    if gain not in GAINS:
+        raise ModelError(f"gain {gain} is not one of {', '.join(str(value) for value in GAINS)}")
+    return GAINS.index(gain)
+
+
+def settle_us(gain):
+    """Start of the reading after the release. The main loop slows in proportion to the gain
+    above 100 (c_m2 / (gm_fb beta)), so the start moves out with it."""
+    return SETTLED_US * max(1.0, gain / 100.0)
+
+
+def closed_loop_gain(image, params, folder, gain, vref=0.2):
+    """Gain from the mean out - vref over whole chop periods at the inputs 0.1 / G and 0.9 / G."""
+    start = settle_us(gain)
     means = []
-    for vdiff in GAIN_INPUTS:
-        time, out, _, _ = simulate(image, arguments.params, folder / f"gain_{vdiff * 1e3:g}mv.txt",
-                                   vref=arguments.vref, vdiff=vdiff, run_us=GAIN_RUN_US, sample_us=1, noise=0)
-        means.append(window_mean(time, out, SETTLED_US * 1e-6, GAIN_RUN_US * 1e-6, 1e-6) - arguments.vref)
-        note(f"model: {vdiff * 1e3:g} mV gives out - ref = {means[-1] * 1e3:.6f} mV over [40, 120) us")
-    # tolerance as a bench with noise sees it, at the larger input
-    _, _, _, trailer = simulate(image, arguments.params, folder / "gain_tolerance.txt", vref=arguments.vref,
-                                vdiff=GAIN_INPUTS[-1], run_us=GAIN_RUN_US, sample_us=GAIN_RUN_US,
-                                seed=arguments.seed)
-    figure("model_gain", (means[1] - means[0]) / (GAIN_INPUTS[1] - GAIN_INPUTS[0]))
-    figure("model_tolerance_mv", trailer["tolerance"] * 1e3)
+    for share in GAIN_INPUTS:
+        time, out, _, _ = simulate(image, params, folder / f"gain_{gain}_{share:g}.txt", vref=vref,
+                                   vdiff=share / gain, run_us=start + AVERAGE_US, sample_us=1, noise=0,
+                                   gain_code=gain_code(gain))
+        means.append(window_mean(time, out, start * 1e-6, (start + AVERAGE_US) * 1e-6, 1e-6) - vref)
+    return (means[1] - means[0]) / ((GAIN_INPUTS[1] - GAIN_INPUTS[0]) / gain), means, start
 
 
-def noise_record(arguments, image, folder, name, seconds, sample_us, seed):
+def gain_mode(arguments, image, folder):
+    value, means, start = closed_loop_gain(image, arguments.params, folder, arguments.gain, arguments.vref)
+    for share, mean in zip(GAIN_INPUTS, means):
+        note(f"model: {share / arguments.gain * 1e3:g} mV gives out - ref = {mean * 1e3:.6f} mV over "
+             f"[{start:g}, {start + AVERAGE_US:g}) us at gain {arguments.gain}")
+    figure("model_gain", value)
+
+
+def noise_record(arguments, image, folder, name, seconds, sample_us, seed, **options):
     time, out, rest, trailer = simulate(image, arguments.params, folder / name, vref=arguments.vref,
                                         run_us=seconds * 1e6, sample_us=sample_us, seed=seed, noise=1,
-                                        flicker_low=arguments.flicker_low)
+                                        flicker_low=arguments.flicker_low, **options)
     keep = time >= NOISE_SKIP_S
     referred = (out[keep] - arguments.vref) / trailer["gain"]
     return referred, rest[keep], trailer
 
 
-def noise_estimate(referred, rest, sample_s, params, segment_s, band, transfer_band,
-                   low_segment_s=NOISE_LOW_SEGMENT_S, low_band=NOISE_LOW_BAND_HZ):
-    """Input-referred density at 1 Hz and the white level, in V^2/Hz.
+def noise_estimate(referred, rest, sample_s, params, segment_s, band, transfer_band, gain=100):
+    """Input-referred white level at gain G, in V^2/Hz.
 
-    The unchopped generators reach the output at the input's own gain, so their density
-    is taken from their parameters, scaled by the transfer fitted over transfer_band. What
-    is left of the output (the chopped and nulled stages) gives the white level as its mean
-    over band, and its part at 1 Hz as its mean over low_band, the lowest band that longer
-    segments of the record resolve.
+    The unchopped generators reach the output at the input's own gain, so their density is
+    taken from their parameters, scaled by the transfer from the recorded n_rest to the output
+    fitted over transfer_band. The rest of the output, which the chopped and nulled stages
+    leave, adds its mean density over band.
     """
     segment = int(round(segment_s / sample_s))
     frequency, rest_density, count = welch(rest, sample_s, segment)
     cross = cross_welch(referred, rest, sample_s, segment)
     chosen = (frequency >= transfer_band[0]) & (frequency <= transfer_band[1])
-    rest_white = params["en_rest_white"] ** 2
+    rest_white = params["en_rest_white"] ** 2 + params[f"en_div_{gain}"] ** 2
     rest_flicker = params["en_rest_flicker"] ** 2
     if chosen.sum() < 4:
         raise ModelError(f"{chosen.sum()} bins between {transfer_band[0]} and {transfer_band[1]} Hz")
@@ -282,17 +312,9 @@ def noise_estimate(referred, rest, sample_s, params, segment_s, band, transfer_b
     stage_white = float(np.mean(stage_density[chosen]))
     stage_fit = fit_white_flicker(frequency, stage_density, *band)
     _, total_density, _ = welch(referred, sample_s, segment)
-    low_frequency, low_density, low_count = welch(referred - transfer * rest, sample_s,
-                                                  int(round(low_segment_s / sample_s)))
-    low = (low_frequency >= low_band[0]) & (low_frequency <= low_band[1])
-    if low.sum() < 2:
-        raise ModelError(f"{low.sum()} bins between {low_band[0]} and {low_band[1]} Hz")
-    stage_low = float(np.mean(low_density[low]))
-    return {"white": transfer ** 2 * rest_white + stage_white,
-            "at_1hz": transfer ** 2 * (rest_white + rest_flicker) + stage_low,
-            "stage_low": stage_low, "low_values": int(low.sum()) * low_count,
-            "transfer": transfer, "stage_white": stage_white, "stage_corner": stage_fit[1] / stage_fit[0],
-            "segments": count, "total_fit": fit_white_flicker(frequency, total_density, *band)}
+    return {"white": transfer ** 2 * rest_white + stage_white, "transfer": transfer,
+            "stage_white": stage_white, "stage_corner": stage_fit[1] / stage_fit[0], "segments": count,
+            "total_fit": fit_white_flicker(frequency, total_density, *band)}
 
 
 def noise_mode(arguments, image, folder):
@@ -306,16 +328,73 @@ def noise_mode(arguments, image, folder):
     white, flicker = result["total_fit"]
     note(f"model: {result['segments']} segments of {segment_s:g} s, stage part {band[0]:g} to {band[1]:g} Hz, "
          f"transfer of the unchopped generators {result['transfer']:.4f} up to {NOISE_TRANSFER_HZ:g} Hz")
-    note(f"model: stage part {math.sqrt(result['stage_low']) * 1e9:.2f} nV/rtHz over {NOISE_LOW_BAND_HZ[0]:g} to "
-         f"{NOISE_LOW_BAND_HZ[1]:g} Hz ({result['low_values']} periodogram values)")
     note(f"model: stage part {math.sqrt(result['stage_white']) * 1e9:.2f} nV/rtHz, its fitted 1/f corner "
          f"{result['stage_corner']:+.3g} Hz (noise of the fit if small)")
     note(f"model: a plain fit of the whole output over the same band gives {math.sqrt(max(white, 0)) * 1e9:.2f} "
          f"nV/rtHz and {flicker / white:+.3g} Hz of 1/f corner")
-    if result["white"] <= 0 or result["at_1hz"] <= 0:
+    if result["white"] <= 0:
         raise ModelError("the density is not positive")
-    figure("noise_1hz_ratio", math.sqrt(result["at_1hz"] / result["white"]))
     figure("model_white_nv", math.sqrt(result["white"]) * 1e9)
+
+
+def ratio_1hz(params, gain=100):
+    """Density at 1 Hz over the white level, from the parameters as the model's equations
+    pass them: the unchopped generators reach the output at the input's gain, and the
+    stages' flicker is chopped to 25 kHz and nulled, so only en_rest_flicker adds at 1 Hz.
+    The white level is the thermal one, which the clocked noise only raises, so the ratio is
+    an upper bound."""
+    white = params["en_stage_white"] ** 2 + params["en_rest_white"] ** 2 + params[f"en_div_{gain}"] ** 2
+    if white <= 0:
+        raise ModelError("the white level of the parameters is not positive")
+    return math.sqrt((white + params["en_rest_flicker"] ** 2) / white)
+
+
+def ratio_mode(arguments, folder):
+    figure("noise_1hz_ratio", ratio_1hz(read_params(arguments.params)))
+
+
+def flicker_fit(referred, sample_s, segment_s, band):
+    """White level, flicker density at 1 Hz and their ratio at 1 Hz from a fit of a + b / f."""
+    frequency, density, count = welch(referred, sample_s, int(round(segment_s / sample_s)))
+    white, flicker = fit_white_flicker(frequency, density, *band)
+    if white <= 0 or white + flicker <= 0:
+        raise ModelError(f"the fit over {band[0]:g} to {band[1]:g} Hz gives {white:.3g} + {flicker:.3g} / f")
+    return {"white": white, "flicker": flicker, "ratio": math.sqrt((white + flicker) / white), "segments": count}
+
+
+def flicker_mode(arguments, image, folder):
+    referred, _, _ = noise_record(arguments, image, folder, "flicker.txt", arguments.flicker_seconds,
+                                  FLICKER_SAMPLE_US, arguments.seed, flicker_high=arguments.flicker_high)
+    result = flicker_fit(referred, FLICKER_SAMPLE_US * 1e-6, FLICKER_SEGMENT_S, FLICKER_BAND_HZ)
+    note(f"model: {arguments.flicker_seconds:g} s, {result['segments']} segments of {FLICKER_SEGMENT_S:g} s, "
+         f"fit over {FLICKER_BAND_HZ[0]:g} to {FLICKER_BAND_HZ[1]:g} Hz, flicker corners "
+         f"{arguments.flicker_low:g} to {arguments.flicker_high:g} Hz")
+    note(f"model: white {math.sqrt(result['white']) * 1e9:.2f} nV/rtHz, 1/f term at 1 Hz "
+         f"{result['flicker']:+.3e} V^2/Hz")
+    figure("fitted_white_nv", math.sqrt(result["white"]) * 1e9)
+    figure("noise_1hz_ratio_fitted", result["ratio"])
+    figure("noise_1hz_ratio", ratio_1hz(read_params(arguments.params)))
+
+
+def chop_average(time, values, sample_us=1.0):
+    """Means over one chop period ending at each sample's end, with those end times."""
+    count = int(round(CHOP_US / sample_us))
+    if len(values) < count:
+        raise ModelError(f"{len(values)} samples, fewer than a chop period")
+    averaged = np.convolve(values, np.ones(count) / count, mode="valid")
+    return time[count - 1:] + sample_us * 1e-6, averaged
+
+
+def valid_after(ends, error, band, since_s, hold_s):
+    """Time from since_s until every later chop average lies within band, which must then hold
+    for at least hold_s to the end of the record."""
+    chosen = ends > since_s
+    ends, error = ends[chosen], error[chosen]
+    outside = np.nonzero(~(np.abs(error) <= band))[0]
+    first = outside[-1] + 1 if outside.size else 0
+    if first >= len(ends) or ends[-1] - ends[first] < hold_s:
+        raise ModelError(f"the chop average does not stay within {band:.3g} for {hold_s * 1e6:g} us")
+    return float(ends[first] - since_s)
 
 
 def nulling_events(image, params, folder, name, **options):
@@ -335,8 +414,29 @@ def nulling_events(image, params, folder, name, **options):
     return table
 
 
+def converge_from_zero(image, params, folder):
+    """Chop-averaged input-referred offset from both integrators at zero less that of a run that
+    starts settled, each after the least reset time."""
+    records = {}
+    for name, start in (("reset_settled", 0), ("reset_zero", 1)):
+        records[name] = simulate(image, params, folder / f"converge_{name}.txt", run_us=CONVERGE_FROM_ZERO_US,
+                                 sample_us=1, noise=0, reset_us=LEAST_RESET_US, az_start=start)
+    time, settled, _, trailer = records["reset_settled"]
+    _, zero, _, zero_trailer = records["reset_zero"]
+    ends, offset = chop_average(time, (zero - settled) / trailer["gain"])
+    with open(folder / "converge_reset.txt", "w") as table:
+        table.write("# end_s offset_v (chop average from zero less the settled run's, input-referred)\n")
+        for end, value in zip(ends, offset):
+            table.write(f"{end:.9e} {value:.6e}\n")
+    converge = valid_after(ends, offset, CONVERGE_BAND_V, 0.0, 5 * CHOP_US * 1e-6)
+    used = max(abs(trailer["settled_az_a"]), abs(trailer["settled_az_b"])) / trailer["az_limit"]
+    reached = max(abs(zero_trailer["v_az_a"]), abs(zero_trailer["v_az_b"])) / zero_trailer["az_limit"]
+    return converge, used, reached, abs(offset[0])
+
+
 def converge_mode(arguments, image, folder):
-    """Offset left at the end of each nulling phase, less that of a run that starts settled."""
+    """Offset left at the end of each nulling phase, less that of a run that starts settled, and
+    the time that the loops need from zero after the least reset time."""
     settled = nulling_events(image, arguments.params, folder, "settled", az_start=0)
     rows = []
     for name, options in (("zero", {"az_start": 1}), ("displaced", {"displace_uv": CONVERGE_DISPLACE_UV})):
@@ -353,8 +453,37 @@ def converge_mode(arguments, image, folder):
     ratios = [after / before for before, after in zip(displaced[1:], displaced[2:]) if before != 0]
     if len(ratios) < 3:
         raise ModelError("fewer than four nulling phases of stage a")
+    converge, used, reached, first = converge_from_zero(image, arguments.params, folder)
+    note(f"model: from zero after {LEAST_RESET_US:g} us of reset, the first chop average is "
+         f"{first * 1e6:.3g} uV from the settled run's")
+    note(f"model: the run from zero ends with null_int at {reached * 100:.1f}% of az_limit")
     figure("converge_ratio", float(np.median(ratios[:5])))
     figure("converge_release_uv", displaced[0] * 1e6)
+    figure("converge_us", converge * 1e6)
+    figure("az_used_pct", used * 100)
+
+
+def gain_step(image, params, folder, before, after):
+    time, out, _, _ = simulate(image, params, folder / f"gainstep_{before}_{after}.txt", vdiff=GAIN_STEP_INPUT,
+                               run_us=GAIN_STEP_RUN_US, sample_us=1, noise=0, gain_code=gain_code(before),
+                               change_code=gain_code(after), change_us=GAIN_STEP_AT_US)
+    ends, averaged = chop_average(time, out - 0.2)
+    final = window_mean(time, out, (GAIN_STEP_RUN_US - GAIN_STEP_FINAL_US) * 1e-6, GAIN_STEP_RUN_US * 1e-6,
+                        1e-6) - 0.2
+    if abs(final / (after * GAIN_STEP_INPUT) - 1) > 0.05:
+        raise ModelError(f"gain {before} to {after} ends at {final:.4g} V, not near {after * GAIN_STEP_INPUT:g} V")
+    return valid_after(ends, averaged - final, GAIN_STEP_BAND * abs(final), GAIN_STEP_AT_US * 1e-6,
+                       CHOP_US * 1e-6), final
+
+
+def gainstep_mode(arguments, image, folder):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(gain_step, image, arguments.params, folder, before, after)
+                for before, after in GAIN_STEPS]
+        results = [run.result() for run in runs]
+    for (before, after), (settle, final) in zip(GAIN_STEPS, results):
+        note(f"model: gain {before} to {after} at {GAIN_STEP_INPUT * 1e3:g} mV, out - ref ends at {final * 1e3:.4f} mV")
+        figure(f"gainstep_{before}_{after}_us", settle * 1e6)
 
 
 def spectrum_mode(arguments, image, folder):
@@ -425,11 +554,11 @@ def write_spectrum(folder, pieces, params):
     rows = spectrum_bands(pieces)
     if not rows or rows[0][0] > 0.3:
         raise ModelError("the spectrum does not reach 0.3 Hz")
-    thermal = math.sqrt(params["en_stage_white"] ** 2 + params["en_rest_white"] ** 2)
+    thermal = math.sqrt(params["en_stage_white"] ** 2 + params["en_rest_white"] ** 2 + params["en_div_100"] ** 2)
     with open(folder / "spectrum.txt", "w") as table:
         table.write("# frequency_hz density_v_rthz averages (input-referred, mean over bands of at least a "
                     f"tenth of a decade and {SPECTRUM_AVERAGES} periodogram values)\n")
-        table.write(f"# thermal {thermal:.6e} (en_stage_white and en_rest_white together)\n")
+        table.write(f"# thermal {thermal:.6e} (en_stage_white, en_rest_white and en_div_100 together)\n")
         for row in rows:
             table.write(f"{row[0]:.6e} {row[1]:.6e} {row[2]}\n")
     near_1hz, averages = band_density(pieces, 0.5, 2.0)
@@ -463,22 +592,33 @@ def transfer_mode(arguments, image, folder):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("mode", choices=["gain", "noise", "converge", "spectrum", "transfer"])
+    parser.add_argument("mode", choices=["gain", "noise", "ratio", "flicker", "converge", "gainstep", "spectrum",
+                                         "transfer"])
     parser.add_argument("--params", required=True)
     parser.add_argument("--out", required=True)
-    parser.add_argument("--seconds", type=float, default=1.5, help="noise run length")
+    parser.add_argument("--gain", type=int, default=100, help="gain of the gain mode")
+    parser.add_argument("--seconds", type=float, default=0.5, help="noise run length")
+    parser.add_argument("--flicker-seconds", type=float, default=12.0, help="flicker run length at 1 ms samples")
     parser.add_argument("--slow-seconds", type=float, default=20.0, help="each spectrum run at 1 ms samples")
     parser.add_argument("--fast-seconds", type=float, default=1.0, help="spectrum run at 5 us samples")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--flicker-low", type=float, default=1.0e-3, help="lowest flicker corner, Hz")
+    parser.add_argument("--flicker-high", type=float, default=1.0e6, help="highest flicker corner of the flicker mode, Hz")
     parser.add_argument("--vref", type=float, default=0.2)
     arguments = parser.parse_args()
     folder = pathlib.Path(arguments.out)
     try:
         read_params(arguments.params)
+        if arguments.mode == "gain":
+            gain_code(arguments.gain)
+        if arguments.mode == "ratio":
+            folder.mkdir(parents=True, exist_ok=True)
+            ratio_mode(arguments, folder)
+            return 0
         image = build(folder)
-        {"gain": gain_mode, "noise": noise_mode, "converge": converge_mode,
-         "spectrum": spectrum_mode, "transfer": transfer_mode}[arguments.mode](arguments, image, folder)
+        {"gain": gain_mode, "noise": noise_mode, "flicker": flicker_mode, "converge": converge_mode,
+         "gainstep": gainstep_mode, "spectrum": spectrum_mode, "transfer": transfer_mode}[arguments.mode](
+            arguments, image, folder)
     except ModelError as error:
         note(f"model: {error}")
         return 1

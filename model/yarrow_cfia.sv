@@ -63,6 +63,13 @@ module yarrow_noise;
     next_entry = 0;
   endtask
 
+  // the cached coefficients hold the white scale, so a new density drops them
+  task retune(input real white_density);
+    white = white_density;
+    entries = 0;
+    next_entry = 0;
+  endtask
+
   function int lookup(input real gap_ns, input real length_ns);
     int entry;
     real gap, length, rho_gap, rho, gap_var, end_var, mean_gain, mean_var, covariance;
@@ -130,6 +137,7 @@ module yarrow_cfia (
   input  real         inn,
   input  real         vref,
   input  logic [13:0] ph,
+  input  logic [6:0]  tap,
   output real         out,
   output real         tolerance
 );
@@ -142,8 +150,9 @@ module yarrow_cfia (
   localparam int ON = 5;
   localparam int NL = 6;
 
-  // the specification's gain, against which tolerance is stated
-  localparam real NOMINAL_GAIN = 100.0;
+  // tap lines in order of gain, and the tap that reset selects
+  localparam int GAINS = 7;
+  localparam int RESET_TAP = 3;
 
   // flicker generator span and the coverage of the noise allowance in tolerance
   localparam real LOWEST_CORNER_HZ = 1.0e-3;
@@ -156,18 +165,25 @@ module yarrow_cfia (
   localparam int NEWTON_STEPS = 3;
 
   // parameters
-  localparam int COUNT = 22;
-  string names [COUNT] = '{"gm_in", "gm_fb", "gm_az", "r_out", "vos_stage", "beta", "c_m2",
-                           "z_mid", "vos_mid", "c_az", "z_int", "vos_int", "q_handover",
-                           "en_stage_white", "en_stage_flicker", "en_rest_white",
-                           "en_rest_flicker", "quadratic_in", "cubic_in", "quadratic_fb",
-                           "cubic_fb", "tau_int"};
+  localparam int COUNT = 39;
+  string names [COUNT] = '{"gm_in", "gm_fb", "gm_az", "r_out", "vos_stage_a", "vos_stage_b",
+                           "beta_10", "beta_20", "beta_50", "beta_100", "beta_200", "beta_500",
+                           "beta_1000", "c_m2", "z_mid", "vos_mid", "c_az", "z_int", "tau_int",
+                           "vos_int_a", "vos_int_b", "az_limit", "q_handover", "en_stage_white",
+                           "en_stage_flicker", "en_rest_white", "en_rest_flicker", "en_div_10",
+                           "en_div_20", "en_div_50", "en_div_100", "en_div_200", "en_div_500",
+                           "en_div_1000", "quadratic_in", "cubic_in", "quadratic_fb", "cubic_fb",
+                           "sample"};
   real values [COUNT];
   bit  seen [COUNT];
 
-  real gm_in, gm_fb, gm_az, r_out, vos_stage, beta, c_m2, z_mid, vos_mid, c_az, z_int;
-  real vos_int, q_handover, en_stage_white, en_stage_flicker, en_rest_white, en_rest_flicker;
-  real quadratic_in, cubic_in, quadratic_fb, cubic_fb, tau_int;
+  real gm_in, gm_fb, gm_az, r_out, c_m2, z_mid, vos_mid, c_az, z_int, tau_int, az_limit;
+  real q_handover, en_stage_white, en_stage_flicker, en_rest_white, en_rest_flicker;
+  real quadratic_in, cubic_in, quadratic_fb, cubic_fb, sample;
+  real vos_stage [2];
+  real vos_int [2];
+  real beta_of [GAINS];
+  real en_div [GAINS];
 
   // run options
   integer seed = 1;
@@ -184,11 +200,19 @@ module yarrow_cfia (
   // derived
   real loop_gain;
   real gain;
-  real settled_az;
-  real settled_residual;
+  real settled_az [2];
+  real settled_residual [2];
+  bit  settled_clipped [2];
   real chop_half_ns;
   real scale_in;
   real scale_fb;
+
+  // feedback: the selected tap, or the fb voltage held while no tap line is high
+  int         selected;
+  real        beta;
+  bit         feedback_open;
+  real        feedback_held;
+  logic [6:0] taps;
 
   // state
   bit         ready = 1'b0;
@@ -218,6 +242,18 @@ module yarrow_cfia (
   int         nulled_stage;
   event       nulled;
 
+  function real nominal(input int index);
+    case (index)
+      0: return 10.0;
+      1: return 20.0;
+      2: return 50.0;
+      3: return 100.0;
+      4: return 200.0;
+      5: return 500.0;
+      default: return 1000.0;
+    endcase
+  endfunction
+
   // pair currents in the stage's own frame for the gate voltage x after the chopper with sign
   // s, each scaled so that its straight secant between the ends that the closed loop gives it
   // at 1 and 9 mV is its gm. g_fb's even part comes from its common mode, which rides on fb
@@ -237,6 +273,11 @@ module yarrow_cfia (
 
   function real secant(input real quadratic, input real cubic, input real low, input real high);
     return 1.0 + quadratic * (low + high) - cubic * (low * low + low * high + high * high);
+  endfunction
+
+  // fb - vref on the g_fb gates
+  function real feedback(input real output_v);
+    return feedback_open ? feedback_held : beta * output_v;
   endfunction
 
   // output of one stage amplifying alone with sign s and no error, where the pairs balance
@@ -283,6 +324,18 @@ module yarrow_cfia (
     return known;
   endfunction
 
+  function logic [6:0] tap_lines(input logic [6:0] all);
+    logic [6:0] known;
+    for (int i = 0; i < GAINS; i++) known[i] = high(all[i]);
+    return known;
+  endfunction
+
+  function real clip(input real x);
+    if (x > az_limit) return az_limit;
+    if (x < -az_limit) return -az_limit;
+    return x;
+  endfunction
+
   // attributes of every pattern of a stage's lines, tabulated once so that a step only
   // looks them up
   real steer_of [128];
@@ -318,7 +371,7 @@ module yarrow_cfia (
     real gates;
     if (lines[k][ZR])     gates = 0.0;
     else if (lines[k][IN]) gates = pair_in(sign_of[lines[k]] * input_v)
-                                 - pair_fb(sign_of[lines[k]] * beta * output_v, sign_of[lines[k]]);
+                                 - pair_fb(sign_of[lines[k]] * feedback(output_v), sign_of[lines[k]]);
     else                  gates = pair_in(held_in[k]) - pair_fb(held_fb[k], held_sign[k]);
     return gates + gm_in * error + gm_az * v_az[k];
   endfunction
@@ -329,6 +382,12 @@ module yarrow_cfia (
 
   function bit finite(input real x);
     return x == x && x - x == 0.0;
+  endfunction
+
+  function real value_of(input string name);
+    for (int p = 0; p < COUNT; p++)
+      if (names[p] == name) return values[p];
+    $fatal(1, "yarrow_cfia: no parameter %s", name);
   endfunction
 
   task read_parameters();
@@ -360,42 +419,78 @@ module yarrow_cfia (
     $fclose(fd);
     for (int p = 0; p < COUNT; p++)
       if (!seen[p]) $fatal(1, "yarrow_cfia: %s has no %s", path, names[p]);
-    gm_in = values[0];
-    gm_fb = values[1];
-    gm_az = values[2];
-    r_out = values[3];
-    vos_stage = values[4];
-    beta = values[5];
-    c_m2 = values[6];
-    z_mid = values[7];
-    vos_mid = values[8];
-    c_az = values[9];
-    z_int = values[10];
-    vos_int = values[11];
-    q_handover = values[12];
-    en_stage_white = values[13];
-    en_stage_flicker = values[14];
-    en_rest_white = values[15];
-    en_rest_flicker = values[16];
-    quadratic_in = values[17];
-    cubic_in = values[18];
-    quadratic_fb = values[19];
-    cubic_fb = values[20];
-    tau_int = values[21];
-    if (gm_in <= 0.0 || gm_fb <= 0.0 || gm_az <= 0.0 || r_out <= 0.0 || beta <= 0.0 ||
-        c_m2 <= 0.0 || z_mid <= 0.0 || c_az <= 0.0 || z_int <= 0.0)
-      $fatal(1, "yarrow_cfia: %s has a transconductance, resistance or capacitance not above zero", path);
+
+    gm_in = value_of("gm_in");
+    gm_fb = value_of("gm_fb");
+    gm_az = value_of("gm_az");
+    r_out = value_of("r_out");
+    vos_stage[0] = value_of("vos_stage_a");
+    vos_stage[1] = value_of("vos_stage_b");
+    beta_of[0] = value_of("beta_10");
+    beta_of[1] = value_of("beta_20");
+    beta_of[2] = value_of("beta_50");
+    beta_of[3] = value_of("beta_100");
+    beta_of[4] = value_of("beta_200");
+    beta_of[5] = value_of("beta_500");
+    beta_of[6] = value_of("beta_1000");
+    c_m2 = value_of("c_m2");
+    z_mid = value_of("z_mid");
+    vos_mid = value_of("vos_mid");
+    c_az = value_of("c_az");
+    z_int = value_of("z_int");
+    tau_int = value_of("tau_int");
+    vos_int[0] = value_of("vos_int_a");
+    vos_int[1] = value_of("vos_int_b");
+    az_limit = value_of("az_limit");
+    q_handover = value_of("q_handover");
+    en_stage_white = value_of("en_stage_white");
+    en_stage_flicker = value_of("en_stage_flicker");
+    en_rest_white = value_of("en_rest_white");
+    en_rest_flicker = value_of("en_rest_flicker");
+    en_div[0] = value_of("en_div_10");
+    en_div[1] = value_of("en_div_20");
+    en_div[2] = value_of("en_div_50");
+    en_div[3] = value_of("en_div_100");
+    en_div[4] = value_of("en_div_200");
+    en_div[5] = value_of("en_div_500");
+    en_div[6] = value_of("en_div_1000");
+    quadratic_in = value_of("quadratic_in");
+    cubic_in = value_of("cubic_in");
+    quadratic_fb = value_of("quadratic_fb");
+    cubic_fb = value_of("cubic_fb");
+    sample = value_of("sample");
+
+    if (gm_in <= 0.0 || gm_fb <= 0.0 || gm_az <= 0.0 || r_out <= 0.0 || c_m2 <= 0.0 ||
+        z_mid <= 0.0 || c_az <= 0.0 || z_int <= 0.0 || az_limit <= 0.0)
+      $fatal(1, "yarrow_cfia: %s has a transconductance, resistance, capacitance or limit not above zero", path);
+    for (int i = 0; i < GAINS; i++) begin
+      if (!(beta_of[i] > 0.0 && beta_of[i] < 1.0))
+        $fatal(1, "yarrow_cfia: %s has a tap ratio outside (0, 1) at gain %0g", path, nominal(i));
+      if (en_div[i] < 0.0) $fatal(1, "yarrow_cfia: %s has a negative divider noise", path);
+    end
     if (tau_int * gm_az >= c_az)
       $fatal(1, "yarrow_cfia: %s has tau_int %g s, not below c_az / gm_az", path, tau_int);
     if (en_stage_white < 0.0 || en_stage_flicker < 0.0 || en_rest_white < 0.0 || en_rest_flicker < 0.0)
       $fatal(1, "yarrow_cfia: %s has a negative noise density", path);
   endtask
 
-  // bound on |chop-averaged out - vref - 100 vin| once settled
+  // closed-loop gain reduced by the loop gain T = gm_fb beta z_mid
+  task update_gain();
+    loop_gain = gm_fb * beta * z_mid;
+    gain = gm_in / (gm_fb * beta) * loop_gain / (1.0 + loop_gain);
+  endtask
+
+  function real rest_white();
+    return en_rest_white ** 2 + en_div[selected] ** 2;
+  endfunction
+
+  // bound on |chop-averaged out - vref - G vin| once settled, G the selected nominal gain
   task update_tolerance();
-    real variance;
-    tolerance = magnitude((balance(vin, 1.0) + balance(vin, -1.0)) / 2.0 - NOMINAL_GAIN * vin)
-              + gain * (magnitude(vos_mid) / (gm_in * r_out) + magnitude(settled_residual));
+    real variance, left;
+    left = magnitude(settled_residual[0]) > magnitude(settled_residual[1]) ?
+           magnitude(settled_residual[0]) : magnitude(settled_residual[1]);
+    tolerance = magnitude((balance(vin, 1.0) + balance(vin, -1.0)) / 2.0 - nominal(selected) * vin)
+              + gain * (magnitude(vos_mid) / (gm_in * r_out) + left);
     if (noisy) begin
       // white and flicker over one chop period; the stage flicker is taken at the chop
       // frequency, the unchopped flicker at its whole variance down to the lowest corner
@@ -403,7 +498,7 @@ module yarrow_cfia (
         tolerance = 1.0e30;
         return;
       end
-      variance = (en_stage_white ** 2 + en_rest_white ** 2) / (4.0 * chop_half_ns * 1.0e-9)
+      variance = (en_stage_white ** 2 + rest_white()) / (4.0 * chop_half_ns * 1.0e-9)
                + en_stage_flicker ** 2 / 2.0
                + en_rest_flicker ** 2 * $ln(2.0) * noise_rest.processes;
       tolerance += COVERAGE * gain * $sqrt(variance);
@@ -415,9 +510,11 @@ module yarrow_cfia (
   task step(input bit every);
     logic [13:0] known;
     logic [6:0] next [2];
-    bit   input_moved, output_ends, retune;
+    logic [6:0] next_taps;
+    bit   input_moved, taps_moved, output_ends, retune;
     bit   changed [2];
     bit   stage_ends [2];
+    int   raised;
     real  now_ns, length, error [2], rest, drive, rate, x, previous_v;
     real  integrator_rate, integrator_drive, point, current, slope, lead;
     if (!ready) return;
@@ -428,21 +525,27 @@ module yarrow_cfia (
       for (int i = 0; i < 14; i++) known[i] = known[i] === 1'b1;
     next[0] = known[6:0];
     next[1] = known[13:7];
+    next_taps = tap_lines(tap);
+    raised = $countones(next_taps);
+    if (raised > 1) $fatal(1, "yarrow_cfia: tap lines %b high together at %0t", next_taps, $realtime);
+    taps_moved = next_taps != taps;
     input_moved = (inp - inn) != vin;
     changed[0] = effective_of[next[0]] != effective_of[lines[0]];
     changed[1] = effective_of[next[1]] != effective_of[lines[1]];
 
     // windows that end: a stage at a change of its own lines, the output at a change of
     // a stage that steers into it before or after
-    output_ends = input_moved || every ||
+    output_ends = input_moved || taps_moved || every ||
                   (changed[0] && (steer_of[lines[0]] != 0.0 || steer_of[next[0]] != 0.0)) ||
                   (changed[1] && (steer_of[lines[1]] != 0.0 || steer_of[next[1]] != 0.0));
-    stage_ends[0] = changed[0] || input_moved || every || (output_ends && steer_of[lines[0]] != 0.0);
-    stage_ends[1] = changed[1] || input_moved || every || (output_ends && steer_of[lines[1]] != 0.0);
+    stage_ends[0] = changed[0] || input_moved || taps_moved || every ||
+                    (output_ends && steer_of[lines[0]] != 0.0);
+    stage_ends[1] = changed[1] || input_moved || taps_moved || every ||
+                    (output_ends && steer_of[lines[1]] != 0.0);
 
     // stage noise over the windows where the current goes somewhere
-    error[0] = vos_stage;
-    error[1] = vos_stage;
+    error[0] = vos_stage[0];
+    error[1] = vos_stage[1];
     if (noisy) begin
       if (stage_ends[0] && sink_of[lines[0]]) begin
         noise_a.draw(stage_start_ns[0], now_ns, seed, rest);
@@ -474,7 +577,7 @@ module yarrow_cfia (
             // chopper, while the stage's own error is chopped
             current += steer_of[lines[k]] * stage_current(k, vin + rest, error[k], point)
                      - share_of[lines[k]] * vos_mid / r_out;
-            if (amp_of[lines[k]])
+            if (amp_of[lines[k]] && !feedback_open)
               slope -= steer_of[lines[k]] * beta * slope_fb(sign_of[lines[k]] * beta * point, sign_of[lines[k]]);
           end
         if (n < NEWTON_STEPS) point -= current / slope;
@@ -503,14 +606,15 @@ module yarrow_cfia (
         lead = 1.0 - share_of[lines[k]] * gm_az * tau_int / c_az;
         integrator_rate = (share_of[lines[k]] * gm_az / lead + 1.0 / z_int) / c_az;
         integrator_drive = -share_of[lines[k]] *
-                           (stage_current(k, vin, error[k], previous_v) - gm_az * v_az[k] - vos_int / r_out) / (lead * c_az);
+                           (stage_current(k, vin, error[k], previous_v) - gm_az * v_az[k] - vos_int[k] / r_out) / (lead * c_az);
         x = integrator_rate * length;
-        v_az[k] = v_az[k] * $exp(-x) + integrator_drive * length * phi1(x);
+        // the trajectory is monotonic within a window, so clipping its end is exact
+        v_az[k] = clip(v_az[k] * $exp(-x) + integrator_drive * length * phi1(x));
       end
 
       // a floating output keeps the charge of its current for the next path
       if (open_of[lines[k]])
-        floating[k] += stage_current(k, vin, vos_stage, previous_v) * length;
+        floating[k] += stage_current(k, vin, vos_stage[k], previous_v) * length;
       stage_start_ns[k] = now_ns;
     end
 
@@ -519,19 +623,19 @@ module yarrow_cfia (
       if (next[k] == lines[k]) continue;
       if (amp_of[lines[k]] && !next[k][IN] && !next[k][ZR]) begin
         held_in[k] = sign_of[lines[k]] * vin;
-        held_fb[k] = sign_of[lines[k]] * beta * v;
+        held_fb[k] = sign_of[lines[k]] * feedback(v);
         held_sign[k] = sign_of[lines[k]];
       end
       if (!open_of[next[k]] && floating[k] != 0.0) begin
         v += steer_of[next[k]] * floating[k] / c_m2;
-        if (next[k][NL]) v_az[k] -= share_of[next[k]] * floating[k] / c_az;
+        if (next[k][NL]) v_az[k] = clip(v_az[k] - share_of[next[k]] * floating[k] / c_az);
         floating[k] = 0.0;
       end
       // charge of the handover into the output, with the sign of the new path
       if ((next[k][OP] && !lines[k][OP]) || (next[k][ON] && !lines[k][ON]))
         v += (next[k][OP] ? 1.0 : -1.0) * q_handover / c_m2;
       if (lines[k][NL] && !next[k][NL]) begin
-        residual[k] = vos_stage + gm_az * v_az[k] / gm_in;
+        residual[k] = vos_stage[k] + gm_az * v_az[k] / gm_in;
         nulled_stage = k;
         -> nulled;
       end
@@ -543,6 +647,23 @@ module yarrow_cfia (
         ci_toggle_ns = now_ns;
       end
       lines[k] = next[k];
+    end
+
+    // new tap: with none high the fb node floats and the g_fb gates keep their voltage
+    if (taps_moved) begin
+      if (raised == 0) begin
+        if (!feedback_open) feedback_held = beta * v;
+        feedback_open = 1'b1;
+      end else begin
+        for (int i = 0; i < GAINS; i++)
+          if (next_taps[i]) selected = i;
+        beta = beta_of[selected];
+        feedback_open = 1'b0;
+        update_gain();
+        noise_rest.retune(rest_white());
+        retune = 1'b1;
+      end
+      taps = next_taps;
     end
 
     vin = inp - inn;
@@ -563,12 +684,11 @@ module yarrow_cfia (
     read_parameters();
     tabulate();
 
-    // closed-loop gain reduced by the loop gain T = gm_fb beta z_mid
-    loop_gain = gm_fb * beta * z_mid;
-    gain = gm_in / (gm_fb * beta) * loop_gain / (1.0 + loop_gain);
-
-    // g_fb's secant ends are the straight balances at 1 and 9 mV, which depend on its own
-    // scale, so a few passes settle both
+    // g_fb's secant ends are the straight balances at 1 and 9 mV at the gain of 100, which
+    // depend on its own scale, so a few passes settle both
+    selected = RESET_TAP;
+    beta = beta_of[selected];
+    update_gain();
     scale_in = secant(quadratic_in, cubic_in, SECANT_LOW, SECANT_HIGH);
     scale_fb = secant(quadratic_fb, cubic_fb, beta * gain * SECANT_LOW, beta * gain * SECANT_HIGH);
     for (int n = 0; n < NEWTON_STEPS; n++)
@@ -576,27 +696,43 @@ module yarrow_cfia (
     if (!(scale_in > 0.0 && scale_fb > 0.0))
       $fatal(1, "yarrow_cfia: the pair curvature turns the secant over 1 to 9 mV round");
 
-    // nulled state: the loop leaves the stage current that z_int and vos_int allow
-    settled_az = -(gm_in * vos_stage - vos_int / r_out) / (gm_az + (1.0 - gm_az * tau_int / c_az) / z_int);
-    settled_residual = vos_stage + gm_az * settled_az / gm_in;
+    // tap lines at time 0; none high starts from fb at vref
+    taps = tap_lines(tap);
+    if ($countones(taps) > 1) $fatal(1, "yarrow_cfia: tap lines %b high together at time 0", taps);
+    for (int i = 0; i < GAINS; i++)
+      if (taps[i]) selected = i;
+    beta = beta_of[selected];
+    update_gain();
+    feedback_open = taps == 7'b0;
+    feedback_held = 0.0;
+
+    // nulled state: the loop leaves the stage current that z_int and vos_int allow, unless
+    // null_int reaches its limit first
+    for (int k = 0; k < 2; k++) begin
+      settled_az[k] = -(gm_in * vos_stage[k] - vos_int[k] / r_out) /
+                      (gm_az + (1.0 - gm_az * tau_int / c_az) / z_int);
+      settled_clipped[k] = magnitude(settled_az[k]) > az_limit;
+      settled_az[k] = clip(settled_az[k]);
+      settled_residual[k] = vos_stage[k] + gm_az * settled_az[k] / gm_in;
+    end
 
     noise_a.setup(en_stage_white ** 2, en_stage_flicker ** 2, lowest_hz, highest_hz, $realtime, seed);
     noise_b.setup(en_stage_white ** 2, en_stage_flicker ** 2, lowest_hz, highest_hz, $realtime, seed);
-    noise_rest.setup(en_rest_white ** 2, en_rest_flicker ** 2, lowest_hz, highest_hz, $realtime, seed);
+    noise_rest.setup(rest_white(), en_rest_flicker ** 2, lowest_hz, highest_hz, $realtime, seed);
 
     v = 0.0;
     for (int k = 0; k < 2; k++) begin
-      v_az[k] = az_start ? 0.0 : settled_az;
+      v_az[k] = az_start ? 0.0 : settled_az[k];
       held_in[k] = 0.0;
       held_fb[k] = 0.0;
       held_sign[k] = 1.0;
       floating[k] = 0.0;
       stage_start_ns[k] = $realtime;
-      residual[k] = vos_stage + gm_az * v_az[k] / gm_in;
       lines[k] = stage_lines(ph, k);
     end
     // a displacement of stage a referred to the input
-    v_az[0] += displace_uv * 1.0e-6 * gm_in / gm_az;
+    v_az[0] = clip(v_az[0] + displace_uv * 1.0e-6 * gm_in / gm_az);
+    for (int k = 0; k < 2; k++) residual[k] = vos_stage[k] + gm_az * v_az[k] / gm_in;
     output_start_ns = $realtime;
     window_start_ns = $realtime;
     window_end_ns = $realtime;
@@ -612,6 +748,6 @@ module yarrow_cfia (
     update_tolerance();
   end
 
-  always @(ph or inp or inn or vref) step(1'b0);
+  always @(ph or tap or inp or inn or vref) step(1'b0);
 
 endmodule

@@ -3,7 +3,9 @@
 module timing_gen (
   input  logic        clk,
   input  logic        rst_n,
-  output logic [13:0] ph
+  input  logic [2:0]  gain,
+  output logic [13:0] ph,
+  output logic [6:0]  tap
 );
 
   // line order within one stage
@@ -86,5 +88,49 @@ module timing_gen (
     else        late <= early;
 
   assign ph = early & (late | CHOP);
+
+  // gain taps, one line a gain: 10 20 50 100 200 500 1000
+  localparam logic [2:0] CODE_100 = 3'd3;
+  localparam logic [6:0] TAP_100  = 7'b0001000;
+
+  function automatic logic [6:0] decode(input logic [2:0] code);
+    case (code)
+      3'd0:    decode = 7'b0000001;
+      3'd1:    decode = 7'b0000010;
+      3'd2:    decode = 7'b0000100;
+      3'd4:    decode = 7'b0010000;
+      3'd5:    decode = 7'b0100000;
+      3'd6:    decode = 7'b1000000;
+      default: decode = TAP_100;
+    endcase
+  endfunction
+
+  // The pins are asynchronous, so a code is taken only when two samples after the
+  // synchroniser agree; a code caught half-changed never reaches the taps.
+  logic [2:0] gain_meta, gain_sync, gain_taken;
+
+  always_ff @(posedge clk or negedge run_n)
+    if (!run_n) begin
+      gain_meta  <= CODE_100;
+      gain_sync  <= CODE_100;
+      gain_taken <= CODE_100;
+    end else begin
+      gain_meta <= gain;
+      gain_sync <= gain_meta;
+      if (gain_sync == gain_meta) gain_taken <= gain_sync;
+    end
+
+  // the old tap falls on a rising edge and the new one rises half a clock later
+  logic [6:0] tap_early, tap_late;
+
+  always_ff @(posedge clk or negedge run_n)
+    if (!run_n) tap_early <= TAP_100;
+    else        tap_early <= decode(gain_taken);
+
+  always_ff @(negedge clk or negedge run_n)
+    if (!run_n) tap_late <= TAP_100;
+    else        tap_late <= tap_early;
+
+  assign tap = tap_early & tap_late;
 
 endmodule

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import logic  # noqa: E402
 
 BENCH_LOG = """level 0.0 mV: out - ref 0.0100 mV, error 0.0100 mV within tolerance 0.5000 mV
-level_checks = 5
+level_checks = 13
 table_checks = 72436
 table_mismatches = 3
 failures = 4
@@ -46,7 +46,7 @@ def test_bench_figures():
 
 def test_a_bench_that_read_fewer_levels_fails():
     with pytest.raises(logic.LogicError):
-        logic.bench_figures(BENCH_LOG.replace("level_checks = 5", "level_checks = 4"))
+        logic.bench_figures(BENCH_LOG.replace("level_checks = 13", "level_checks = 12"))
 
 
 def test_a_bench_that_drops_table_mismatches_fails():

@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 
+import gains  # noqa: E402
 import measure  # noqa: E402
 
 MICRO = 1e-6
@@ -286,3 +287,95 @@ def test_noise_listing_without_total_fails(tmp_path):
     (tmp_path / "noise_a_10k.txt").write_text("frequency = 1e4\n")
     with pytest.raises(measure.MeasureError):
         measure.noise_figures(tmp_path)
+
+
+# the gains bench
+
+DECODED = "\n".join(f"code {code} tap {format(1 << code, '07b')}" for code in range(7)) + "\ncode 7 tap 0001000\ndone\n"
+
+
+def test_decode_maps_the_top_bit_to_gain_1000():
+    assert gains.parse_decode(DECODED) == gains.LINES
+
+
+def test_decode_catches_a_swapped_pair_of_codes():
+    swapped = DECODED.replace("code 0 tap 0000001", "code 0 tap 0000010").replace("code 1 tap 0000010", "code 1 tap 0000001")
+    assert gains.parse_decode(swapped)[:2] == ["g20", "g10"]
+
+
+def test_decode_refuses_two_lines_at_once():
+    with pytest.raises(gains.GainsError):
+        gains.parse_decode(DECODED.replace("code 4 tap 0010000", "code 4 tap 0011000"))
+
+
+def test_decode_refuses_a_missing_code_and_a_cut_run():
+    with pytest.raises(gains.GainsError):
+        gains.parse_decode(DECODED.replace("code 5 tap 0100000\n", ""))
+    with pytest.raises(gains.GainsError):
+        gains.parse_decode(DECODED.replace("done\n", ""))
+
+
+def levels_for(gains_found, base=0.2):
+    text = []
+    for gain, found in gains_found.items():
+        for which, factor in zip(("low", "high"), gains.INPUTS):
+            text.append(f"level {gain} {which} {base + found * factor / gain:.12g}")
+    return "\n".join(text)
+
+
+def test_static_gain_from_two_levels():
+    found = {gain: gain * (1 - 0.001 * index) for index, gain in enumerate(gains.GAINS)}
+    result = gains.static_gains(gains.parse_levels(levels_for(found)))
+    for gain in gains.GAINS:
+        assert result[gain] == pytest.approx(found[gain], rel=1e-9)
+
+
+def test_static_gain_keeps_the_sign_of_an_inverted_loop():
+    found = {gain: -gain for gain in gains.GAINS}
+    assert gains.static_gains(gains.parse_levels(levels_for(found)))[10] == pytest.approx(-10, rel=1e-9)
+
+
+def test_static_gain_refuses_a_missing_level():
+    found = {gain: gain for gain in gains.GAINS}
+    text = "\n".join(line for line in levels_for(found).splitlines() if line != levels_for({500: 500}).splitlines()[1])
+    with pytest.raises(gains.GainsError):
+        gains.static_gains(gains.parse_levels(text))
+
+
+def test_static_against_clocked_takes_the_worst_in_both_orders():
+    static = {10: 10.0, 1000: 1000.0}
+    assert gains.worst_ratio_pct(static, {10: 10.05, 1000: 1010.0}) == pytest.approx(100 * (1 - 1000 / 1010), rel=1e-9)
+    assert gains.worst_ratio_pct(static, {10: 10.2, 1000: 1000.5}) == pytest.approx(100 * (1 - 10 / 10.2), rel=1e-9)
+    with pytest.raises(gains.GainsError):
+        gains.worst_ratio_pct(static, {})
+
+
+def test_started_on_moves_the_inverted_tap():
+    text = gains.started_on(6, "g1000")
+    assert "~d_g1000" in text and "~d_g100 " not in text and "~d_g10\n" not in text
+    assert gains.started_on(0, "g10").count("~d_g10\n") == 1
+    with pytest.raises(gains.GainsError):
+        gains.started_on(0, "g7")
+
+
+def test_step_response_of_a_known_exponential():
+    time = grid(300 * MICRO, 0.1 * MICRO)
+    source = [0.01 if moment > 50.1 * MICRO else 0.0 for moment in time]
+    out = exponential_step(time, 50.1 * MICRO, 1.0, 10 * MICRO)
+    wave = {"out": out, "source": source, "a_op": [1.8] * len(time), "a_on": [0.0] * len(time)}
+    change, settle, spike = gains.step_response(time, wave, 300 * MICRO)
+    assert change == pytest.approx(1.0, rel=1e-4)
+    # 2% of the step: tau ln 50
+    assert settle == pytest.approx(10 * MICRO * math.log(50), rel=0.01)
+    assert spike < 1e-6
+
+
+def test_step_response_counts_a_late_spike():
+    time = grid(300 * MICRO, 0.1 * MICRO)
+    source = [0.01 if moment > 50.1 * MICRO else 0.0 for moment in time]
+    out = exponential_step(time, 50.1 * MICRO, 1.0, 1 * MICRO)
+    out = [value + (0.03 if 280 * MICRO <= moment < 280.2 * MICRO else 0.0) for moment, value in zip(time, out)]
+    wave = {"out": out, "source": source, "a_op": [1.8] * len(time), "a_on": [0.0] * len(time)}
+    _, settle, spike = gains.step_response(time, wave, 300 * MICRO)
+    assert settle > 229 * MICRO
+    assert spike == pytest.approx(0.03, rel=0.02)

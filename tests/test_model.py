@@ -17,6 +17,21 @@ import run  # noqa: E402
 
 
 
+TRAILER = ("# gain 1.002e+02\n# tolerance 1.0e-03\n# az_limit 0.2\n# v_az_a 0.01\n# v_az_b -0.01\n"
+           "# settled_az_a 0.01\n# settled_az_b -0.01\n# end\n")
+
+
+def write_params(tmp_path, name="params.txt", source="equations.txt", **values):
+    text = (CASES / source).read_text()
+    for key, value in values.items():
+        lines = [line for line in text.splitlines() if line.split()[:1] == [key]]
+        assert len(lines) == 1, key
+        text = text.replace(lines[0] + "\n", f"{key} {value}\n")
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
 def white_noise(density, sample_s, count, seed=1):
     """Samples whose one-sided density is density (unit^2/Hz)."""
     return np.random.default_rng(seed).normal(size=count) * math.sqrt(density / (2 * sample_s))
@@ -37,7 +52,7 @@ def write_run(path, rows, trailer=True):
         for row in rows:
             handle.write(" ".join(f"{value:.15e}" for value in row) + "\n")
         if trailer:
-            handle.write("# gain 1.002e+02\n# tolerance 1.0e-03\n# end\n")
+            handle.write(TRAILER)
 
 
 # spectra
@@ -79,21 +94,69 @@ def test_fit_separates_white_and_flicker():
 def test_noise_estimate_adds_the_unchopped_part_at_its_transfer():
     sample_s = 20e-6
     count = 100_000
-    params = {"en_rest_white": 20e-9, "en_rest_flicker": 30e-9}
-    rest = white_noise(params["en_rest_white"] ** 2, sample_s, count, seed=3) \
-        + flicker_noise(params["en_rest_flicker"] ** 2, sample_s, count, seed=4)
+    params = {"en_rest_white": 20e-9, "en_rest_flicker": 30e-9, "en_div_100": 10e-9, "en_div_10": 1e-6}
+    rest = white_noise(5e-16, sample_s, count, seed=3) + flicker_noise(9e-16, sample_s, count, seed=4)
     stage = white_noise((40e-9) ** 2, sample_s, count, seed=5)
     result = run.noise_estimate(rest + stage, rest, sample_s, params, 0.1, (20, 1000), (20, 5000))
     assert result["transfer"] == pytest.approx(1.0, abs=0.06)
     assert result["stage_white"] == pytest.approx(1.6e-15, rel=0.05)
-    expected = math.sqrt((4e-16 + 9e-16 + 1.6e-15) / (4e-16 + 1.6e-15))
-    assert math.sqrt(result["at_1hz"] / result["white"]) == pytest.approx(expected, rel=0.02)
+    # the divider at gain 100 counts, the one at gain 10 does not
+    assert result["white"] == pytest.approx(5e-16 + 1.6e-15, rel=0.05)
 
     # a sign turned round shows in the transfer, twice the rest in the stage part
     turned = run.noise_estimate(stage - rest, rest, sample_s, params, 0.1, (20, 1000), (20, 5000))
     assert turned["transfer"] == pytest.approx(-1.0, abs=0.06)
     doubled = run.noise_estimate(2 * rest + stage, rest, sample_s, params, 0.1, (20, 1000), (20, 5000))
     assert doubled["transfer"] == pytest.approx(2.0, abs=0.06)
+
+
+def test_flicker_fit_reads_the_density_at_1hz():
+    # white 1e-15 and 1/f of 2e-15 at 1 Hz, at 1 ms samples as the flicker mode takes them
+    sample_s = 1e-3
+    count = 240_000
+    signal = white_noise(1e-15, sample_s, count, seed=7) + flicker_noise(2e-15, sample_s, count, seed=8)
+    result = run.flicker_fit(signal, sample_s, 4.0, (0.5, 10.0))
+    assert result["ratio"] == pytest.approx(math.sqrt(3.0), rel=0.05)
+    white = run.flicker_fit(white_noise(1e-15, sample_s, count, seed=9), sample_s, 4.0, (0.5, 10.0))
+    assert white["ratio"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_flicker_fit_refuses_a_record_without_white():
+    # a random walk falls as 1/f^2, which a + b / f can follow only with a below zero
+    sample_s = 1e-3
+    signal = np.cumsum(white_noise(1e-15, sample_s, 240_000, seed=11))
+    with pytest.raises(run.ModelError):
+        run.flicker_fit(signal, sample_s, 4.0, (0.5, 10.0))
+
+
+def test_ratio_comes_from_the_parameters_at_gain_100():
+    params = {"en_stage_white": 30e-9, "en_rest_white": 0.0, "en_div_100": 40e-9, "en_div_10": 1e-6,
+              "en_rest_flicker": 50e-9, "en_stage_flicker": 1e-3}
+    # white 25e-16, flicker 25e-16 at 1 Hz; the stage flicker is chopped
+    assert run.ratio_1hz(params) == pytest.approx(math.sqrt(2.0), rel=1e-12)
+    params["en_rest_flicker"] = 0.0
+    assert run.ratio_1hz(params) == 1.0
+    with pytest.raises(run.ModelError):
+        run.ratio_1hz({**params, "en_stage_white": 0.0, "en_div_100": 0.0})
+
+
+def test_chop_average_and_valid_after_on_an_exponential():
+    time = np.arange(1000) * 1e-6
+    tau = 20e-6
+    # each sample the mean of the exponential over its own microsecond, as the bench writes it
+    error = 100e-6 * tau / 1e-6 * (np.exp(-time / tau) - np.exp(-(time + 1e-6) / tau))
+    ends, averaged = run.chop_average(time, error)
+    assert averaged[0] == pytest.approx(100e-6 * tau / 40e-6 * (1 - math.exp(-2.0)), rel=1e-9)
+    expected = tau * math.log(100.0 * tau / 40e-6 * (math.exp(2.0) - 1))
+    assert run.valid_after(ends, averaged, 1e-6, 0.0, 200e-6) == pytest.approx(expected, abs=1.5e-6)
+    # a sign turned round settles the same, a record that never settles fails
+    assert run.valid_after(ends, -averaged, 1e-6, 0.0, 200e-6) == pytest.approx(expected, abs=1.5e-6)
+    with pytest.raises(run.ModelError):
+        run.valid_after(ends, averaged + 2e-6, 1e-6, 0.0, 200e-6)
+    with pytest.raises(run.ModelError):
+        run.valid_after(ends, averaged, 1e-6, 0.0, 900e-6)
+    with pytest.raises(run.ModelError):
+        run.chop_average(time[:20], error[:20])
 
 
 def test_welch_refuses_a_record_shorter_than_a_segment():
@@ -143,10 +206,14 @@ def test_load_refuses_a_missing_file(tmp_path):
 
 def test_params_need_every_name(tmp_path):
     text = (CASES / "equations.txt").read_text()
-    assert run.read_params(CASES / "equations.txt")["gm_az"] == 3.0e-6
-    (tmp_path / "short.txt").write_text(text.replace("gm_az 3.0e-6\n", ""))
-    with pytest.raises(run.ModelError):
-        run.read_params(tmp_path / "short.txt")
+    values = run.read_params(CASES / "equations.txt")
+    assert values["gm_az"] == 3.0e-6
+    assert values["beta_1000"] == 1.0e-3 and values["vos_stage_b"] == -1.0e-3
+    for name in ("az_limit", "beta_20", "en_div_500", "vos_int_b", "sample"):
+        (tmp_path / "short.txt").write_text("\n".join(line for line in text.splitlines()
+                                                     if line.split()[:1] != [name]) + "\n")
+        with pytest.raises(run.ModelError):
+            run.read_params(tmp_path / "short.txt")
     (tmp_path / "garbled.txt").write_text(text.replace("gm_az 3.0e-6", "gm_az 3.0e-6 S"))
     with pytest.raises(run.ModelError):
         run.read_params(tmp_path / "garbled.txt")
@@ -245,20 +312,6 @@ def test_seed_after_follows_the_generator():
     assert run.seed_after(12345, 2 ** 32) == 12345
 
 
-def test_noise_estimate_sees_flicker_left_in_the_stages():
-    # a chopper that failed would leave the stage's flicker in the output
-    sample_s = 20e-6
-    count = 100_000
-    params = {"en_rest_white": 20e-9, "en_rest_flicker": 0.0}
-    rest = white_noise(params["en_rest_white"] ** 2, sample_s, count, seed=3)
-    stage = white_noise((40e-9) ** 2, sample_s, count, seed=5) + flicker_noise(1.6e-14, sample_s, count, seed=6)
-    result = run.noise_estimate(rest + stage, rest, sample_s, params, 0.1, (20, 1000), (20, 5000))
-    # 1/f over 4 to 10 Hz averages to about 0.16 of its value at 1 Hz
-    expected = 1.6e-15 + 1.6e-14 * np.mean(1 / np.arange(4.0, 10.5, 2.0))
-    assert result["stage_low"] == pytest.approx(expected, rel=0.35)
-    assert math.sqrt(result["at_1hz"] / result["white"]) > 1.25
-
-
 # curvature of the pairs
 
 def curved(tmp_path, **values):
@@ -326,3 +379,123 @@ def test_even_curvature_of_g_fb_stays_through_the_chopper(image, tmp_path):
     assert expected > 50
     assert inl_ppm(inputs, outputs) == pytest.approx(expected, rel=0.01)
     assert (outputs[9] - outputs[1]) / 8e-3 == pytest.approx(100.25, rel=1e-6)
+
+
+# taps, raw offsets, nulling range and the long records, on the same round values
+
+@pytest.mark.parametrize("gain", [10, 1000])
+def test_each_tap_gives_its_gain_less_the_loop_gain_error(image, tmp_path, gain):
+    # a finite z_mid makes the loop-gain error 0.1% at gain 1000
+    params = write_params(tmp_path, z_mid="1.0e10")
+    value, _, _ = run.closed_loop_gain(image, params, tmp_path, gain)
+    loop_gain = 0.9975062344e-4 / gain * 1.0e10
+    assert value == pytest.approx(1.0e-4 / (0.9975062344e-4 / gain) * loop_gain / (1 + loop_gain), rel=2e-6)
+
+
+def tap_bench(tmp_path, params):
+    image = tmp_path / "tap.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(CASES / "tap_tb.sv"),
+                    str(ROOT / "model" / "yarrow_cfia.sv")], check=True)
+    result = subprocess.run(["vvp", "-n", str(image), f"+params={params}"], capture_output=True, text=True)
+    values = {}
+    for line in result.stdout.splitlines():
+        fields = line.split()
+        if len(fields) == 2 and not fields[0].startswith("FATAL"):
+            values[fields[0]] = float(fields[1])
+    return values, result
+
+
+def test_no_tap_line_holds_the_feedback_and_two_stop_the_model(tmp_path):
+    values, result = tap_bench(tmp_path, CASES / "equations.txt")
+    assert values["settled_100"] == pytest.approx(100.25e-3, rel=1e-9)
+    # with fb floating the output holds, then integrates gm_in times the new input over c_m2
+    assert values["open"] == pytest.approx(values["settled_100"], abs=1e-12)
+    assert values["open_moved"] - values["open"] == pytest.approx(1e-4 * 1e-3 * 5e-6 / 3e-12, rel=1e-6)
+    assert values["settled_1000"] == pytest.approx(1.0025, rel=1e-5)
+    assert "after_two" not in values
+    assert "FATAL" in result.stdout + result.stderr and "high together" in result.stdout + result.stderr
+
+
+def settled_run(image, tmp_path, params, name="settled.txt", **options):
+    events = tmp_path / f"{name}.events"
+    _, _, _, trailer = run.simulate(image, params, tmp_path / name, run_us=100, sample_us=1, noise=0,
+                                    events=events, **options)
+    rows = [line.split() for line in events.read_text().splitlines() if not line.startswith("#")]
+    return trailer, [(float(row[0]), int(row[1]), float(row[2])) for row in rows]
+
+
+def test_each_stage_nulls_its_own_offsets(image, tmp_path):
+    params = write_params(tmp_path, vos_int_b="0.1")
+    trailer, _ = settled_run(image, tmp_path, params)
+    # v_az = -(gm_in vos_stage - vos_int / r_out) / gm_az
+    assert trailer["settled_az_a"] == pytest.approx(-1e-4 * 2e-3 / 3e-6, rel=1e-9)
+    assert trailer["settled_az_b"] == pytest.approx((1e-4 * 1e-3 + 0.1 / 1e8) / 3e-6, rel=1e-9)
+    # from zero, each stage's first residual carries its own raw offset alone
+    _, events = settled_run(image, tmp_path, CASES / "equations.txt", "zero.txt", az_start=1)
+    first = {stage: residual for _, stage, residual in reversed(events)}
+    assert first[0] > 0 and first[1] < 0
+    doubled = write_params(tmp_path, "doubled.txt", vos_stage_b="-2.0e-3")
+    _, events = settled_run(image, tmp_path, doubled, "doubled.txt", az_start=1)
+    again = {stage: residual for _, stage, residual in reversed(events)}
+    assert again[0] == pytest.approx(first[0], rel=1e-9)
+    assert again[1] == pytest.approx(2 * first[1], rel=1e-9)
+
+
+@pytest.mark.parametrize("offsets", [("2.0e-3", "-1.0e-3"), ("-1.0e-3", "2.0e-3")])
+def test_nulling_stops_at_az_limit(image, tmp_path, offsets):
+    # 2 mV needs 66.7 mV of v_az, 1 mV needs 33.3 mV, and the limit is 50 mV
+    params = write_params(tmp_path, az_limit="0.05", vos_stage_a=offsets[0], vos_stage_b=offsets[1])
+    trailer, events = settled_run(image, tmp_path, params, az_start=1)
+    clipped = "a" if offsets[0] == "2.0e-3" else "b"
+    free = "b" if clipped == "a" else "a"
+    assert abs(trailer[f"settled_az_{clipped}"]) == pytest.approx(0.05, rel=1e-12)
+    assert abs(trailer[f"settled_az_{free}"]) == pytest.approx(1e-4 * 1e-3 / 3e-6, rel=1e-9)
+    left = [residual for _, stage, residual in events if "ab"[stage] == clipped][-1]
+    assert left == pytest.approx(2e-3 - 0.05 * 3e-6 / 1e-4, rel=1e-6)
+    _, used, reached, _ = run.converge_from_zero(image, params, tmp_path)
+    assert used == pytest.approx(1.0, rel=1e-12)
+    assert reached == pytest.approx(1.0, rel=1e-12)
+
+
+def test_converge_from_zero_follows_the_nulling_time_constant(image, tmp_path):
+    # c_az / gm_az = 20 us, and each 20 us period closes nl for 27 half clocks' worth of
+    # 312.5 ns, as in the nulling test above; the chop turns the sign every 20 us
+    params = write_params(tmp_path, c_az="6.0e-11")
+    converge, used, _, _ = run.converge_from_zero(image, params, tmp_path)
+    table = np.loadtxt(tmp_path / "converge_reset.txt")
+    ends, offset = table[:, 0], table[:, 1]
+    ratio = math.exp(-27 * 312.5e-9 / 20e-6)
+    pick = np.argmax(np.abs(offset[100:120])) + 100
+    assert offset[pick + 20] / offset[pick] == pytest.approx(-ratio, rel=2e-3)
+    # where the decay from that chop average reaches 1 uV, to within a period
+    expected = ends[pick] + 20e-6 * math.log(abs(offset[pick]) / 1e-6) / math.log(1 / ratio)
+    assert expected - 20e-6 <= converge <= expected + 1e-6
+    assert used == pytest.approx(2e-3 * 1e-4 / 3e-6 / 0.5, rel=1e-9)
+
+
+def test_gain_change_settles_with_the_main_loop(image, tmp_path):
+    settle, final = run.gain_step(image, CASES / "equations.txt", tmp_path, 100, 1000)
+    assert final == pytest.approx(1002.5 * 0.5e-3, rel=1e-5)
+    # c_m2 / (gm_fb beta_1000) = 30.08 us, the chop average of 0.9 of the final value in
+    # exponential decay falls to 1% of it
+    tau = 3e-12 / (0.9975062344e-4 * 1e-3)
+    expected = tau * math.log(0.9 * 100 * tau / 40e-6 * (math.exp(40e-6 / tau) - 1))
+    assert settle == pytest.approx(expected, rel=0.05)
+
+
+def test_known_flicker_reads_back(image, tmp_path):
+    # unchopped flicker of 9e-12 V^2/Hz at 1 Hz passes; as much in the stage is chopped away
+    time, out, _, trailer = run.simulate(image, CASES / "flicker.txt", tmp_path / "flicker.txt", run_us=500_000,
+                                         sample_us=20, noise=1, seed=1, flicker_low=1.0)
+    referred = (out[time >= 1e-3] - 0.2) / trailer["gain"]
+    result = run.flicker_fit(referred, 20e-6, 0.02, (100.0, 5000.0))
+    assert result["flicker"] == pytest.approx(9e-12, rel=0.1)
+
+
+def test_modes_fail_on_a_missing_or_garbled_parameter_file(tmp_path):
+    (tmp_path / "garbled.txt").write_text((CASES / "equations.txt").read_text().replace("az_limit 0.5", "az_limit"))
+    for params in (tmp_path / "absent.txt", tmp_path / "garbled.txt"):
+        for mode in ("ratio", "gain"):
+            result = subprocess.run([sys.executable, str(ROOT / "model" / "run.py"), mode, "--params", str(params),
+                                     "--out", str(tmp_path / mode)], capture_output=True, text=True)
+            assert result.returncode != 0 and "=" not in result.stdout

@@ -11,11 +11,18 @@ crst rst_pin 0 10f
 arst [rst_pin] [rst_d] reset_bridge
 .model reset_bridge adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
 
-* ivlng maps the first node of a vector to its most significant bit, so ph[13]
-* (b_nl) comes first. zr and nl leave the wrapper inverted and are inverted back
-* here, so the operating point sees the reset state. Run from benches/blocks after
-* compiling build/cosim/timing_cosim.vvp.
-acosim [rst_d] [~d_b_nl d_b_on d_b_op d_b_dm d_b_ci ~d_b_zr d_b_in
+* gain code 3 (gain 100) on the pins
+vgain2 gain_pin2 0 0
+vgain1 gain_pin1 0 {vdd}
+vgain0 gain_pin0 0 {vdd}
+again [gain_pin2 gain_pin1 gain_pin0] [d_gain2 d_gain1 d_gain0] reset_bridge
+
+* ivlng maps the first node of a vector to its most significant bit, so tap[6]
+* (g1000) comes first and ph[0] (a_in) last. zr, nl and g100 leave the wrapper
+* inverted and are inverted back here, so the operating point sees the reset
+* state. Run from benches/blocks after compiling build/cosim/timing_cosim.vvp.
+acosim [d_gain2 d_gain1 d_gain0 rst_d] [d_g1000 d_g500 d_g200 ~d_g100 d_g50 d_g20 d_g10
++ ~d_b_nl d_b_on d_b_op d_b_dm d_b_ci ~d_b_zr d_b_in
 + ~d_a_nl d_a_on d_a_op d_a_dm d_a_ci ~d_a_zr d_a_in] tgen
 .model tgen d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/timing_cosim.vvp"]
 

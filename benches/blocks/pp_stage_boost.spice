@@ -47,7 +47,8 @@ xc vdd 0 sop son cmc ibp_c vvg cmfb
 * main loop: mid and output stages, divider, 20 pF
 xm vdd 0 midp midn out2 out ibn_m ibp_m mid_stage
 xo vdd 0 out2 out ibn_o ibp_o out_stage
-xd 0 out fb ref gain_div
+* divider at gain 100
+xd 0 out fb ref 0 0 0 vdd 0 0 0 gain_div
 cload out 0 20p
 * bleeds hold the mid inputs while no stage drives them
 rbleed_mp midp vvg 1g

@@ -12,7 +12,9 @@ module reset_tb;
 
   logic        clk;
   logic        rst_n;
+  logic [2:0]  gain;
   logic [13:0] ph;
+  logic [6:0]  tap;
   bit          clock_on = 0;
   bit          watching = 0;
   int          samples = 0;
@@ -20,11 +22,17 @@ module reset_tb;
   int          resets = 0;
   int          checks;
   int          mismatches;
+  int          tap_checks;
+  int          tap_mismatches;
 
-  timing_gen dut (.clk(clk), .rst_n(rst_n), .ph(ph));
+  timing_gen dut (.clk(clk), .rst_n(rst_n), .gain(gain), .ph(ph), .tap(tap));
 
   phase_reference #(.HALF(HALF)) reference (
     .clk(clk), .rst_n(rst_n), .ph(ph), .checks(checks), .mismatches(mismatches)
+  );
+
+  tap_reference #(.HALF(HALF)) taps (
+    .clk(clk), .rst_n(rst_n), .gain(gain), .tap(tap), .checks(tap_checks), .mismatches(tap_mismatches)
   );
 
   // the clock is unknown until it starts, as at power-up
@@ -45,6 +53,12 @@ module reset_tb;
         if (unknowns <= REPORTED)
           $display("unknown at %0.3f ns (%s): ph[%0d] is %b", $realtime, when, line, ph[line]);
       end
+    for (int line = 0; line < 7; line++)
+      if ($isunknown(tap[line])) begin
+        unknowns++;
+        if (unknowns <= REPORTED)
+          $display("unknown at %0.3f ns (%s): tap[%0d] is %b", $realtime, when, line, tap[line]);
+      end
   endtask
 
   always begin
@@ -52,7 +66,7 @@ module reset_tb;
     if (watching) sample("quarter clock");
   end
 
-  always @(ph) begin
+  always @(ph or tap) begin
     #0.001;
     if (watching) sample("change of ph");
   end
@@ -77,12 +91,22 @@ module reset_tb;
 
   initial begin
     rst_n = 1'bx;
+    gain = 3'bxxx;
 
     // from time zero, with no clock for the first 2 us
     assert_reset("time zero, clock unknown");
-    #2000 clock_on = 1;
+    #1000 gain = 3'd5;
+    #1000 clock_on = 1;
     run_clocks(10);
     #40 rst_n = 1'b1;
+
+    // every code, each changed in mid-window between edges
+    for (int code = 0; code < 8; code++) begin
+      wait_steering_a();
+      run_clocks(5 + code);
+      #(HALF / 3) gain = code[2:0];
+    end
+    run_clocks(12);
 
     // mid-window: ten clocks into stage a's steering window, between edges
     wait_steering_a();
@@ -127,8 +151,8 @@ module reset_tb;
     $display("reset_samples = %0d", samples);
     $display("resets = %0d", resets);
     $display("reset_unknowns = %0d", unknowns);
-    $display("table_checks = %0d", checks);
-    $display("table_mismatches = %0d", mismatches);
+    $display("table_checks = %0d", checks + tap_checks);
+    $display("table_mismatches = %0d", mismatches + tap_mismatches);
     $finish(0);
   end
 

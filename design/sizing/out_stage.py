@@ -11,4 +11,5 @@ def rows(tables):
         mos("xgate_p", "pfet_01v8_lvt", l=0.5, gm_id=10, i_d=5e-6, tables=tables, reason="pMOS output gate diode, 1/20 of the output device"),
         mos("xout_p", "pfet_01v8_lvt", l=0.5, gm_id=10, i_d=100e-6, tables=tables, reason="pMOS output device, lvt for 0.37 V at 1.25 V out and 1.62 V"),
         fixed("xcm1_*", "cap_mim_m3_1", w=22.4, l=22.4, reason="C_M1 unit, two for 2 pF"),
+        fixed("xrz_*", "res_high_po", w=2.0, l=29.57, reason="zero resistor of C_M1, two 5 kOhm units"),
     ]

@@ -30,9 +30,14 @@ SOURCES = {
     "flow_slack": "routed timing generator (OpenROAD)",
     "flow_violations": "routed timing generator (OpenROAD)",
     "gain_ratio": "extracted stage",
-    "gain_ratio_corners": "extracted stage",
     "clocked_noise": "model, parameters from block runs",
     "handover": "transistors, input stages extracted",
+    "gain_error_gains": "transistors, input stages extracted, operating points",
+    "static_gain_check": "transistors, input stages extracted, operating points against clocked runs",
+    "phase_margin_gains": "transistors, input stages extracted",
+    "loop_phase_margin_gains": "transistors, input stages extracted",
+    "model_gain_match_gains": "model against transistor operating points, input stages extracted",
+    "model_converge": "model, parameters from block runs",
 }
 
 # rows of commands with no analog corner, whose place the sign-off gives as tt

@@ -48,6 +48,20 @@ def converge(records, corner, path):
     finish(figure, axes, f"Nulling loops converging, model at {corner} (make model-records)", path)
 
 
+def converge_reset(records, corner, path):
+    table = [(float(end) * 1e6, abs(float(left)) * 1e6) for end, left in rows(records / "converge_reset.txt", 2)]
+    shown = [point for point in table if point[1] >= 1e-3]
+    figure, axes = plt.subplots(figsize=(6, 4))
+    axes.semilogy([point[0] for point in shown], [point[1] for point in shown], linewidth=0.8,
+                  label="both C_AZ from zero, after 70 us of reset")
+    axes.set_xlim(0, table[-1][0])
+    axes.axhline(1.0, linestyle="--", linewidth=0.8, color="tab:gray", label="1 uV")
+    axes.set_xlabel("end of the chop average after release (us)")
+    axes.set_ylabel("offset left, input-referred (uV)")
+    axes.legend(fontsize=8)
+    finish(figure, axes, f"Nulling loops from zero, model at {corner} (make model-records)", path)
+
+
 def spectrum(records, corner, path):
     table = rows(records / "spectrum.txt", 3)
     thermal = None
@@ -90,6 +104,7 @@ def main():
         return 2
     records, corner, plots = pathlib.Path(sys.argv[1]), sys.argv[2], pathlib.Path(sys.argv[3])
     converge(records, corner, plots / "model_converge.png")
+    converge_reset(records, corner, plots / "model_converge_reset.png")
     spectrum(records, corner, plots / "model_noise.png")
     transfer(records, corner, plots / "model_transfer.png")
     return 0

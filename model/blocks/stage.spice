@@ -1,9 +1,7 @@
-yarrow-sense stage a amplifying into held virtual grounds: transconductances, raw offset, output resistance
+yarrow-sense stage a amplifying into held virtual grounds: balance, transconductances, output resistance, noise
 
 .include $ROOT/model/blocks/stage_harness.spice
-.options reltol=1e-6 vntol=1e-10 abstol=1e-15 itl1=1000
-.csparam feedback_low={fb_low}
-.csparam feedback_high={fb_high}
+.options reltol=1e-7 vntol=1e-12 abstol=1e-16
 .csparam gate_n={held_n}
 .csparam ground_p={mid_p}
 .csparam ground_n={mid_n}
@@ -17,10 +15,42 @@ vl_op op 0 {vdd}
 vl_on on 0 0
 vl_nl nl 0 0
 
+* differential current into the held virtual grounds, as a voltage for .noise
+hsense_p sensep 0 vmidp 1
+hsense_n sense sensep vmidn -1
+
 .control
 set numdgt = 12
 
-* stage current at the closed-loop inputs and feedback of 1 and 9 mV
+* balance at 1 and 9 mV, secant on fb
+foreach level 1 9
+  alter @vhalf_p[dc] = 0.5e-3 * $level
+  alter @vhalf_n[dc] = 0.5e-3 * $level
+  let fb_a = 1e-3 * $level
+  let fb_b = 1.01e-3 * $level
+  alter @vfb[dc] = fb_a
+  op
+  set run = $curplot
+  setplot const
+  let current_a = {$run}.i(vmidp) - {$run}.i(vmidn)
+  repeat 4
+    alter @vfb[dc] = fb_b
+    op
+    set run = $curplot
+    setplot const
+    let current_b = {$run}.i(vmidp) - {$run}.i(vmidn)
+    let fb_c = fb_b - current_b * (fb_b - fb_a) / (current_b - current_a)
+    let fb_a = fb_b
+    let current_a = current_b
+    let fb_b = fb_c
+  end
+  let balance_{$level} = fb_a
+  let balance_current_{$level} = current_a
+end
+let feedback_low = balance_1
+let feedback_high = balance_9
+
+* both inputs against both balances
 foreach level 1 9
   foreach feedback low high
     alter @vhalf_p[dc] = 0.5e-3 * $level
@@ -35,7 +65,17 @@ foreach level 1 9
   end
 end
 
-* curvature, each pair over -10 to 10 mV in 2 mV steps with the other pair at zero
+* noise at the 1 mV balance
+alter @vhalf_p[dc] = 0.5e-3
+alter @vhalf_n[dc] = 0.5e-3
+alter @vfb[dc] = feedback_low
+noise v(sense) vhalf_p dec 1 1 10k 1
+setplot previous
+set filetype = ascii
+write noise.raw all
+setplot const
+
+* curvature of each pair, the other at zero
 foreach index 0 1 2 3 4 5 6 7 8 9 10
   alter @vfb[dc] = 0
   alter @vhalf_p[dc] = 1e-3 * ($index - 5)
@@ -55,7 +95,7 @@ foreach index 0 1 2 3 4 5 6 7 8 9 10
   let sweep_feedback_current_{$index} = {$run}.i(vmidp) - {$run}.i(vmidn)
 end
 
-* no input, no feedback, g_AZ gates equal and 1 mV apart either way, then the virtual ground 2 mV apart
+* g_AZ gates 1 mV apart either way, then the virtual grounds 2 mV apart
 alter @vhalf_p[dc] = 0
 alter @vhalf_n[dc] = 0
 alter @vfb[dc] = 0
@@ -83,7 +123,8 @@ foreach step 0 1 2 3
   let current_{$step} = {$run}.i(vmidp) - {$run}.i(vmidn)
 end
 
-print input_1_low input_1_high input_9_low input_9_high > stage.txt
+print balance_1 balance_9 balance_current_1 balance_current_9 > stage.txt
+print input_1_low input_1_high input_9_low input_9_high >> stage.txt
 print feedback_1_low feedback_1_high feedback_9_low feedback_9_high >> stage.txt
 print current_1_low current_1_high current_9_low current_9_high >> stage.txt
 print gates_0 gates_1 gates_2 gates_3 ground_0 ground_3 >> stage.txt

@@ -1,5 +1,4 @@
-* stage a alone with its cmfb and bias, its virtual grounds, feedback tap and g_AZ gates on
-* sources; the including deck sets the phase lines and the .param values below
+* stage with its cmfb and bias, every neighbouring port on a source
 
 vsup vdd 0 {vdd}
 xbias vdd 0 ibn_s ibp_s ibn_spare ibp_spare ibn_i ibp_i ibn_ispare ibp_ispare ibp_c ibp_cspare
@@ -20,17 +19,17 @@ vspare_po ibp_o 0 0.7
 xstage vdd 0 inp inn fb ref azp azn sop son cmc intp intn midp midn in zr ci dm op on nl ibn_s ibp_s pp_stage
 xcmfb vdd 0 sop son cmc ibp_c vvg cmfb
 
-* sense inputs through 1 kOhm around 0 V
-vhalf_p src_p 0 {vd/2}
+* sense inputs through 1 kOhm, noiseless because the source resistance is the sensor's
+vhalf_p src_p 0 dc {vd/2} ac 1
 vhalf_n 0 src_n {vd/2}
-rsrc_p src_p inp 1k
-rsrc_n src_n inn 1k
+rsrc_p src_p inp 1k noisy=0
+rsrc_n src_n inn 1k noisy=0
 
-* ref and the feedback tap at their closed-loop values
+* ref and the feedback tap
 vref ref 0 {ref_level}
 vfb fb ref {feedback}
 
-* held integrator, and the virtual grounds of null_int and mid_stage
+* g_AZ gates and the virtual grounds
 vazp azp 0 {held_p}
 vazn azn 0 {held_n}
 vintp intp 0 {int_p}

@@ -6,7 +6,8 @@ out="$root/build/rtl"
 mkdir -p "$out"
 
 iverilog -g2012 -Wall -o "$out/timing_gen_tb.vvp" \
-  "$root/rtl/timing_gen.sv" "$root/benches/logic/phase_reference.sv" "$root/tests/rtl/timing_gen_tb.sv"
+  "$root/rtl/timing_gen.sv" "$root/benches/logic/phase_reference.sv" \
+  "$root/benches/logic/tap_reference.sv" "$root/tests/rtl/timing_gen_tb.sv"
 
 # a run that stops before its summary line fails too
 log="$out/timing_gen_tb.log"
