@@ -3,84 +3,94 @@ Run times
 
 CI must finish within 30 minutes on 8 cores and within 180 CPU-minutes (user and system time of
 ``.ci/run``), because a later machine may have 2 cores and CI stops at 120 minutes. Each part of
-the run has an allotment below, and the allotments sum to 167 CPU-minutes.
+the run has an allotment below, and the allotments sum to 172 CPU-minutes.
 
-The run of ``.ci/run`` in a fresh clone of commit 1a3fc06 with an empty HOME took 21.3 minutes
-of wall time on 8 cores, 132.0 minutes of user and 3.7 minutes of system time (135.8
-CPU-minutes, rc 0). The same run of commit 972172e took 18.6 minutes and 117.7 CPU-minutes
-(114.2 user, 3.5 system) with the same figures. After it the stage gained the project's row
-gain_ratio_corners, which brings the stage bench from 48 to 144 runs: ``signoff run
-signoff/pp_stage.toml -j 8`` alone then took 2.25 minutes of wall time and 16.7 CPU-minutes,
-so a whole CI run comes to about 130 to 150 CPU-minutes. The whole of ``.ci/run`` was not run
-again with that row. On 2 cores 150 CPU-minutes need about 75 minutes. signoff does not
-record the CPU time of each bench, so the column of estimates multiplies the CPU time of one
-run with eight side by side, measured by ``make cpu`` on that run's decks (table below), by the
-runs a bench makes, and takes the model bench's own log of its CPU. The stage's figure is the
-measured CPU time of its whole configuration.
+The run of ``.ci/run`` in a fresh clone of commit 2428ce3 with an empty HOME took 25.2 minutes
+of wall time on 8 cores, 146.2 minutes of user and 5.5 minutes of system time (151.7
+CPU-minutes, rc 0), measured with ``/usr/bin/time``. On 2 cores 152 CPU-minutes need about
+76 minutes. Against the run of commit 972172e (117.7 CPU-minutes) it adds the gains bench, the
+stability runs at gains 10 and 1000, the model bench's block runs and operating points at every
+gain, the planted decode fault, and the stage's samples at every corner. signoff does not
+record the CPU time of each bench, so the estimates below take the analysis times that the
+offset, dc and step runs logged, the model bench's own log of its CPU, the gains bench's
+measured CPU a corner, and for the stability, noise and startup decks the CPU time of one run
+with eight side by side (table below) times the runs.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
      - Runs in the CI run
-     - CPU a run, eight side by side
+     - CPU a run
      - Estimate
      - Allotment
    * - offset
      - 108 transients of 85 us, each after a reset operating point
-     - 39.4 s
-     - 71 min
-     - 75 min
-   * - model
-     - 3 corners
-     - block runs 74 to 100 s, transistor runs 60 to 68 s, model noise 186 to 188 s
-     - 17 min
-     - 18 min
-   * - dc
-     - 18 transients of 85 us
-     - 32.9 s
-     - 10 min
-     - 12 min
+     - 28 s analysis, logged
+     - 51 min, and about 2 min of operating points
+     - 58 min
    * - stability
-     - 12
-     - 38.2 s
-     - 8 min
-     - 12 min
+     - 36 (12 at gain 100, 24 at gains 10 and 1000)
+     - 38.2 s, eight side by side
+     - 23 min
+     - 26 min
    * - stage (``signoff/pp_stage.toml``)
      - 144 (12 samples at four supply and temperature points, at each corner)
      - about 6 s
      - 16 min, with DRC, LVS and extraction
-     - 20 min
+     - 18 min
+   * - model
+     - 3 corners
+     - block runs 76 to 94 s, transistor runs 60 to 61 s, operating points at every gain 18 to
+       25 s, model noise 58 s, model gains and convergence 2 s, logged
+     - 11 min
+     - 14 min
+   * - dc
+     - 18 transients of 85 us
+     - 26 s analysis, logged
+     - 8 min
+     - 10 min
+   * - gains
+     - 3 corners: 14 operating points and 4 clocked transients each
+     - 147 to 158 s a corner, measured alone
+     - 8 min
+     - 10 min
    * - noise
      - 12
-     - 11.8 s
+     - 11.8 s, eight side by side
      - 2.4 min
-     - 5 min
+     - 4 min
    * - step
      - 3 transients of 125 us
-     - 53.5 s
-     - 2.7 min
+     - 39.5 s analysis, logged
+     - 2 min
      - 4 min
    * - startup
      - 12
      - 2.1 s
      - 0.4 min
-     - 2 min
+     - 1 min
    * - logic and flow
      - one command each
      - 
      - about 3 min
      - 6 min
    * - planted faults
-     - 4
+     - 5, of which the decode fault reruns the gains bench at three corners
      - 
-     - about 3 min
-     - 5 min
+     - about 10 min
+     - 12 min
    * - build, unit and Icarus tests, DRC, LVS and extraction
      - 
      - 
      - about 5 min
-     - 8 min
+     - 9 min
+
+Measurements of single runs
+---------------------------
+
+The table below is from ``make cpu`` on the decks of the run of commit 972172e. The stability
+deck's figure holds for its runs at every gain, which solve the same circuit with another tap.
 
 .. list-table::
    :header-rows: 1

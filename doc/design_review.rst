@@ -260,9 +260,9 @@ Third review of the signed-off amplifier
 ----------------------------------------
 
 These findings came from a review of the amplifier as signed off at commit 94aea7c. D1 to D5
-are closed by points 14 to 21 and the findings G1 to G6. L1 to L5 (the drawn stage's matching
-and its script) and V1 to V4 (the model's parameters and its noise reading) are open, and
-stand in ``signoff/pending`` under keys of their own.
+are closed by points 14 to 21 and the findings G1 to G6, and V1 to V4 (the model's parameters
+and its noise reading) by the model's rebuild below. L1 to L5 (the drawn stage's matching and
+its script) are open, and stand in ``signoff/pending`` under a key of their own.
 
 .. list-table::
    :header-rows: 1
@@ -289,10 +289,8 @@ stand in ``signoff/pending`` under keys of their own.
      - serious
      - Every source unit of the stage's ibp mirror 8 um long at the same W/L, fold sinks
        trimmed for the shortfall of the long sources (G1); R2 as nine units of R1's size
-     - Row gain_ratio of ``signoff/pp_stage.toml`` over 12 samples: 1.08% worst (tt, 1.62 V,
-       -40 C, sample 1); signoff draws that row's samples at the typical corner, so the row
-       gain_ratio_corners of the project holds the same figure at every corner: 1.12% worst
-       (ss_cold, 1.62 V, -40 C, sample 1)
+     - Row gain_ratio of ``signoff/pp_stage.toml`` over 12 samples at every corner: 1.12%
+       worst (ss_cold, 1.62 V, -40 C, sample 1)
    * - D3
      - Each incoming stage was pulled from zero to the Miller input's offset (6.1 mV at
        ss_cold sample 12) with the same sign in both chop states, which set the worst offset
@@ -348,20 +346,84 @@ Open findings of the third review
    * - L5
      - g_AZ, the boosters, the sinks and the steering switches are not drawn matched
      - open
+
+Model rebuilt from block runs, and the programmable gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The programmable gain follows the plan as reviewed (K5 of the review of the changed plan): the
+units of every tap are listed beside the divider's devices, ref reaches the g_fb gates at R2's
+own terminal, and a switch sits in series with the g_fb gates only. The figures below are from
+``signoff sim signoff/yarrow.toml model`` at each corner and from the gains and stability
+benches in the sign-off run of ``.ci/run`` in a fresh clone of commit 2428ce3, with the
+ping-pong stages extracted and every other cell as its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - V1
-     - The model's gm, Miller and noise parameters come from one operating point of the whole
-       loop, so model_gain_match is circular
-     - open (``signoff/pending``, review_v1_to_v4_open)
+     - The model's gm, Miller and noise parameters came from one operating point of the whole
+       loop, so its gain equalled the loop's by construction (99.93875 against 99.9387 at tt)
+     - serious
+     - ``model/params.py`` takes every parameter from a run of its own block (gain_div,
+       pp_stage at its own balance, mid_stage with out_stage, null_int, and each block's
+       .noise) and reads no whole-loop run (``doc/model.rst``, Parameters)
+     - Row model_gain_match: 0.0093% (tt), 0.0150% (ss_cold), 0.0075% (ff_hot), model 99.9365
+       against transistors 99.9458 at tt; row model_gain_match_gains at every gain: 0.083% at
+       tt, worst at gain 10; ``tests/test_params.py``
    * - V2
-     - The logic bench's level check follows the model's own gain
-     - open
+     - The logic bench's level check followed the model's own gain, so a gain of 50 passed
+     - serious
+     - Every reading is judged against the nominal gain of the selected code within the
+       specification's 2% and 20 uV, never against the model's gain or tolerance
+     - Row logic_bench (13 readings, every code); ``tests/faults/tap_decode_swapped.patch``
+       applied to a copy fails the bench with 5,132 failures
    * - V3
-     - noise_1hz_ratio averages 4 to 10 Hz of a 1.5 s record and cannot see 1 Hz
-     - open
+     - noise_1hz_ratio averaged 4 to 10 Hz of a 1.5 s record, where a 1/f density reads about
+       0.16 of its 1 Hz value
+     - serious
+     - noise_1hz_ratio comes from the model's white and flicker parameters as its equations
+       give them; ``make model-flicker`` runs a 12 s record and fits white plus 1/f over 0.5 to
+       10 Hz
+     - Row model_noise_stretch: 1.0000008 at tt (analytic); the 12 s record read 1.061 on a
+       parameter file of an earlier parameter script (``doc/model.rst``); ``tests/test_model.py``
+       injects a known flicker and reads it back within 10%
    * - V4
-     - The stage offsets written into the model are nanovolts, so its nulling range and
-       convergence are never tried on a millivolt raw offset
-     - open
+     - The stage offsets in the model were nanovolts, so its nulling range and convergence were
+       never tried on a millivolt raw offset
+     - serious
+     - The model runs with the raw offsets of the worst of 12 mismatch samples of its block
+       runs (stage a -2.45 mV, stage b -0.98 mV, null_int 8.9 and 5.2 mV at tt, sample 10),
+       its integrators clip at az_limit, and the convergence from zero with a 70 us reset is a
+       row
+     - Row model_converge: 85 us (tt), 126 us (ss_cold), 40 us (ff_hot) against 200 us, with
+       17.7% of az_limit used at tt
+   * - Gain 10
+     - At gain 10 the main loop crosses near 0.6 MHz and took 12 degrees from the Miller loop,
+       which had 48.7 degrees at ff_hot, 85 C and 1.62 V
+     - serious
+     - A 10 kOhm zero resistor in series with C_M1 (``doc/notes/miller-margin-at-gain-10.rst``)
+     - Rows phase_margin_gains (60.8 degrees worst) and loop_phase_margin_gains (63.6 degrees
+       worst) at gains 10 and 1000
+   * - Gain 10 spikes
+     - At gain 10 a 1 V output step (90 mV in) carries spikes of about 23 mV at the phase edges
+       and never settles within 2%
+     - moderate
+     - none yet (``doc/notes/gain-10-switching-spikes.rst``); no row of the specification binds
+       at that gain
+     - ``make gains-run`` (``doc/runs.rst``); listed in ``signoff/pending``
+   * - E2
+     - The locked row gain_ratio ran its samples at tt alone
+     - moderate
+     - The lock names the three corners, and the project's duplicate row gain_ratio_corners is
+       gone
+     - Row gain_ratio of ``signoff/pp_stage.toml``: 1.12% worst (ss_cold, 1.62 V, -40 C,
+       sample 1)
 
 Findings on the changed plan
 ----------------------------

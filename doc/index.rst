@@ -48,7 +48,8 @@ sizes.
    * - out_stage
      - 1
      - vdd vss in out ibn ibp
-     - class-AB output stage g3 with local Miller capacitor C_M1
+     - class-AB output stage g3 with local Miller capacitor C_M1 and a 10 kOhm zero resistor
+       in series with it
    * - bias
      - 1
      - vdd vss ibn_sa ibp_sa ibn_sb ibp_sb ibn_ia ibp_ia ibn_ib ibp_ib ibp_ca ibp_cb ibn_m ibp_m
@@ -56,13 +57,14 @@ sizes.
      - beta multiplier on res_high_po with start-up, 14 cascoded 5 uA outputs, vvg and vcmi
    * - gain_div
      - 1
-     - vss top tap bot
-     - 108 res_high_po units of 5 kOhm, R1 = 99 units in series, R2 = 9 units as three in
-       series of three in parallel
+     - vss top fb bot g10 g20 g50 g100 g200 g500 g1000
+     - 136 res_high_po units of 5 kOhm, 500 kOhm from top to bot, a tap for each gain
+       (units in parallel for the taps of 200 to 1000) and an nMOS switch from each tap to fb
 
 The top ``ip/yarrow_cfia.spice`` only wires the cells. Its ports are
 ``vdd vss inp inn ref out`` followed by the 14 phase lines
-``a_in a_zr a_ci a_dm a_op a_on a_nl b_in b_zr b_ci b_dm b_op b_on b_nl``.
+``a_in a_zr a_ci a_dm a_op a_on a_nl b_in b_zr b_ci b_dm b_op b_on b_nl`` and the seven tap
+lines ``g10 g20 g50 g100 g200 g500 g1000``.
 
 Bias currents are distributed as currents. A port named ``ibn`` receives 5 uA from a pMOS
 cascode mirror of the bias cell into an nMOS diode of the cell, and a port named ``ibp`` has
@@ -117,6 +119,52 @@ starts, so every change breaks before it makes by 156 ns.
 stages are zeroing (zr and nl high, every other line low). After release the count starts at
 n = 61, stage a follows the table and stage b stays zeroing until n = 0. The output is valid
 40 us after release.
+
+Programmable gain
+-----------------
+
+The gain is 10, 20, 50, 100, 200, 500 or 1000, chosen by the code on ``gain[2:0]`` of
+``timing_gen`` (0 to 6 in that order, 7 gives 100). The generator registers the code and raises
+one tap line, which closes the switch between that tap of gain_div and fb. fb drives only the
+g_fb gates through the input switches, so no divider current flows through a tap switch, and
+ref reaches the g_fb gates at R2's own terminal. Reset selects a gain of 100, and every row of
+the specification is read there. A change of code while running moves the tap lines three to
+four clocks later, breaking before it makes by half a clock, and the output is valid again
+300 us after the change (``doc/logic.rst``, ``doc/model.rst``). At gain 1000 the main loop is ten
+times slower than at gain 100, and at gain 10 ten times faster, which the zero resistor of C_M1
+makes stable (``doc/notes/miller-margin-at-gain-10.rst``).
+
+Above the gain-100 tap the units are in series. Below it they form groups in parallel: 2 units
+down to the gain-200 tap, 10 and then 5 down to the gain-500 tap, 10 down to the gain-1000 tap
+and 10 down to ref.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gain
+     - Tap (kOhm above ref)
+     - Units between the tap and ref
+   * - 10
+     - 50
+     - xr_91 to xr_136
+   * - 20
+     - 25
+     - xr_96 to xr_136
+   * - 50
+     - 10
+     - xr_99 to xr_136
+   * - 100
+     - 5
+     - xr_100 to xr_136
+   * - 200
+     - 2.5
+     - xr_102 to xr_136
+   * - 500
+     - 1
+     - xr_117 to xr_136
+   * - 1000
+     - 0.5
+     - xr_127 to xr_136
 
 Nulling loop
 ------------
@@ -191,13 +239,20 @@ past.
      - .noise at 10 kHz and 25 kHz of the amplification phase of each stage
      - white_nv (input-referred .noise total less every flicker generator), chop_nv (total at
        25 kHz)
+   * - gains (``benches/gains.py``)
+     - the tap lines that the timing generator raises for each code (Icarus), operating points
+       of the closed loop with stage a amplifying and its integrator held at 0.1/G and 0.9/G V
+       at every gain G, and clocked runs of the dc deck at gains 10 and 1000
+     - gain_error_pct (one a gain), static_clocked_pct (the operating points against the
+       clocked runs)
    * - model (``benches/model.py``)
-     - block runs of the cells for the model's parameters, the model in Icarus, and the
-       offset deck at 1 mV and 9 mV
-     - gain_match_pct (the model's closed-loop gain against the transistors'),
-       noise_1hz_ratio (the model's input noise at 1 Hz over its white level), clocked_nv
-       (the model's white input noise of the clocked amplifier, row clocked_noise)
-       (``doc/model.rst``)
+     - block runs of the cells for the model's parameters, the model in Icarus, the offset
+       deck at 1 mV and 9 mV, and the operating points of the gains bench
+     - gain_match_pct (the model's closed-loop gain against the transistors' at gain 100),
+       gain_match_gains_pct (against the operating points at every gain), noise_1hz_ratio
+       (the model's input noise at 1 Hz over its white level, from its parameters),
+       clocked_nv (the model's white input noise of the clocked amplifier, row
+       clocked_noise), converge_us (row model_converge) (``doc/model.rst``)
    * - logic (``benches/logic.py``)
      - the timing generator around the model, and its reset test, in Icarus
      - failures, reset_unknowns (``doc/logic.rst``)
@@ -216,19 +271,45 @@ Sign-off
 
 ``signoff/yarrow.toml`` is the project's configuration for the sign-off command ``signoff``. It
 includes the limits ``signoff/yarrow.limits.toml`` unchanged, lists the seven leaf cells, and
-names every bench. Beside the specification's rows it holds two of the project's own:
-clocked_noise (the model's white input noise of the clocked amplifier, at most 60 nV/rtHz at
-every corner) and handover (the largest step of out - ref at a handover, at most 10 mV in every
-mismatch sample of the offset bench). The ping-pong stage is drawn (``layout/pp_stage.py``), and both stages of
+names every bench. Beside the specification's rows it holds rows of the project's own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - clocked_noise
+     - the model's white input noise of the clocked amplifier, every corner
+     - at most 60 nV/rtHz
+   * - handover
+     - the largest step of out - ref at a handover, every mismatch sample of the offset bench
+     - at most 10 mV
+   * - gain_error_gains
+     - gain error at every gain from operating points, every corner
+     - at most 2%
+   * - static_gain_check
+     - operating-point gain against clocked runs at gains 10 and 1000, every corner
+     - at most 0.5%
+   * - phase_margin_gains, loop_phase_margin_gains
+     - phase margins at gains 10 and 1000 over 1.62 to 1.98 V and -40 to 85 C, every corner
+     - at least 50 deg
+   * - model_gain_match_gains
+     - the model against the operating points at every gain, tt
+     - at most 0.3%
+   * - model_converge
+     - the model from both integrators at zero and a 70 us reset, on the raw offsets of the
+       worst mismatch sample, until its offset stays within 1 uV of its settled value
+     - at most 200 us
+ The ping-pong stage is drawn (``layout/pp_stage.py``), and both stages of
 every amplifier run simulate its extraction (capacitance only). The other cells are simulated
 as schematics with estimated wire loads.
 
 ``signoff/pp_stage.toml`` signs off the drawn stage alone. It includes
 ``signoff/pp_stage.limits.toml`` unchanged, runs the kit's DRC in KLayout and Magic's full
 rules, matches the layout against ``ip/pp_stage.spice`` in netgen, and holds the extraction to
-the row gain_ratio with ``benches/stage.spice``. That row draws its 12 mismatch samples at tt
-alone, so the project's row gain_ratio_corners holds the same figure over 12 samples at every
-corner. ``signoff/pending`` lists what is not met or
+the row gain_ratio with ``benches/stage.spice`` over 12 mismatch samples at every corner.
+``signoff/pending`` lists what is not met or
 not built yet, with the reason.
 
 Each configuration plants faults that a designer could make, as patches under ``tests/faults/``
@@ -241,10 +322,8 @@ that signoff applies to a copy of the project. Each must turn its row from met t
      - Slip
      - Caught by
    * - ``divider_tap_off_by_one.patch``
-     - the divider's tap one unit too high, so R2 is two units and the gain 50. The model's
-       gain follows, because its divider ratio comes from a block run: ``signoff sim
-       signoff/yarrow.toml model --corner tt`` on a patched copy of the cells of commit 94aea7c
-       gave 49.969 for the model and 49.981 for the transistors (input stages extracted)
+     - the gain-100 switch wired to the tap of gain 50, so the gain is 50. The model's gain
+       follows, because its divider ratios come from a run of gain_div alone
      - row function_tt (step bench, tt)
    * - ``startup_sense_wrong_gate.patch``
      - the start-up sense device on the pMOS diode instead of the core diode, so the injection
@@ -253,6 +332,9 @@ that signoff applies to a copy of the project. Each must turn its row from met t
    * - ``logic_no_break.patch``
      - stage a's op line rises on the edge where dm falls, a handover with no break
      - row logic_bench
+   * - ``tap_decode_swapped.patch``
+     - codes 0 and 1 swapped in the tap decode, so code 0 gives a gain of 20
+     - row gain_error_gains (gains bench)
    * - ``layout_finger_wrong_pair.patch`` (``signoff/pp_stage.toml``)
      - one finger of the common-centroid array drains into the other pair's fold node
      - LVS

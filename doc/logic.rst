@@ -274,7 +274,7 @@ first. The flow's own files are used where they lie.
 Both Liberty files come from ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib``. Of the slow
 and fast files near the 1.62 to 1.98 V supply range, ss at -40 C and 1.60 V is slower than ss at
 100 C, and ff at -40 C and 1.95 V is faster than ff at 100 C. OpenSTA on the routed netlist of
-the flow run below gave a setup slack of 153.18 ns and 153.56 ns and a hold slack of 0.20 ns and
+a flow run before the gain register was added gave a setup slack of 153.18 ns and 153.56 ns and a hold slack of 0.20 ns and
 0.30 ns for the two ss files, and a hold slack of 0.120 ns and 0.138 ns for the two ff files.
 
 .. list-table::
@@ -343,73 +343,82 @@ gain_error_gains, whose bench reads the tap lines that the generator raises for 
 Results
 -------
 
-The flow figures come from ``signoff sim signoff/yarrow.toml flow --corner tt``, which ran
-``flow/run.py`` once in ``build/signoff/yarrow.sim.flow/spec/flow/tt``. The routed layout holds
-142 standard cells besides taps and fill (35 registers and 16 hold buffers among them) at 56%
-utilisation. The run took 1 min 54 s of wall time and 117 s of CPU on one core.
+The figures come from the sign-off run of ``.ci/run`` in a fresh clone of commit 2428ce3
+(``doc/cpu.rst``). The flow gave a worst slack of 0.09 ns (hold, fast corner) and no routing,
+DRC or antenna violation with the gain register and decode in place. The model's parameters were
+made by ``model/params.py`` from block runs at tt with the extracted ping-pong stage and the
+other cells as schematics, so the readings below are figures of the model.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Value
-     - Worst path
-   * - setup slack
-     - 153.18 ns
-     - recovery of a falling-edge register from the synchroniser, slow corner
-   * - hold slack
-     - 0.11 ns
-     - removal of a register from the synchroniser, fast corner
-   * - slack_ns
-     - 0.11 ns
-     -
-   * - routing DRC, DRC, antenna
-     - 0, 0, 0
-     -
-   * - violations
-     - 0
-     -
-
-The logic figures come from the sign-off run of ``.ci/run`` in a fresh clone of commit 02209a4
-(``doc/cpu.rst``). The model's parameters were made by ``model/params.py`` from block runs at tt
-with the extracted ping-pong stage and the other cells as schematics, so the levels below are
-figures of the model. The bench took 59 s of wall time, nearly all of it in the block runs.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Level vd (mV)
+   * - Reading
      - out - ref (mV)
      - Error (mV)
-     - Tolerance (mV)
-   * - 0
-     - 0.2543
-     - 0.2543
-     - 2.8786
-   * - 1
-     - 99.4572
-     - -0.5428
-     - 2.9383
-   * - 5
-     - 500.2453
-     - 0.2453
-     - 3.1803
-   * - 10
-     - 999.0904
-     - -0.9096
-     - 3.4910
-   * - 2
-     - 199.6565
-     - -0.3435
-     - 2.9983
+     - Bound (mV)
+   * - gain 100, 0 mV
+     - -0.0005
+     - -0.0005
+     - 2.0
+   * - gain 100, 1 mV
+     - 99.9376
+     - -0.0624
+     - 4.0
+   * - gain 100, 5 mV
+     - 499.6867
+     - -0.3133
+     - 12.0
+   * - gain 100, 10 mV
+     - 999.3646
+     - -0.6354
+     - 22.0
+   * - gain 100, 2 mV
+     - 199.8758
+     - -0.1242
+     - 6.0
+   * - code 0, gain 10, 80 mV
+     - 799.0417
+     - -0.9583
+     - 16.2
+   * - code 1, gain 20, 10 mV
+     - 199.8730
+     - -0.1270
+     - 4.4
+   * - code 2, gain 50, 16 mV
+     - 799.4812
+     - -0.5188
+     - 17.0
+   * - code 3, gain 100, 2 mV
+     - 199.8754
+     - -0.1246
+     - 6.0
+   * - code 4, gain 200, 4 mV
+     - 799.5001
+     - -0.4999
+     - 20.0
+   * - code 5, gain 500, 0.4 mV
+     - 199.8740
+     - -0.1260
+     - 14.0
+   * - code 6, gain 1000, 0.8 mV
+     - 799.4559
+     - -0.5441
+     - 36.0
+   * - code 7, gain 100, 2 mV
+     - 199.8754
+     - -0.1246
+     - 6.0
 
-The reference model made 72,436 checks in the bench around the model and 16,920 in the reset
-test, with no mismatch, and the reset test found no unknown in 3,806 samples over seven reset
-entries. The bench printed ``failures = 0`` and ``reset_unknowns = 0``. The flow's figures in
-the same run were the same as above (setup 153.18 ns, hold 0.11 ns, no violation), in 96 s of
-wall time.
+The reference models made 463,114 checks in the bench around the model and 37,683 in the reset
+test, with no mismatch, and the reset test found no unknown in 8,061 samples over seven reset
+entries and eight code changes. The bench printed ``failures = 0`` and ``reset_unknowns = 0``.
 
-With ``tests/faults/logic_no_break.patch`` applied to a copy of the project, the same sign-off
-run read ``failures = 21`` and caught the fault. The bench around the model counted
-15 mismatches and the reset test 6, each one stage a's op line high in the first half clock of
-n = 0, where dm has just fallen.
+With ``tests/faults/tap_decode_swapped.patch`` applied to a copy, the logic bench read
+``failures = 5132`` on the parameters of the model bench at tt (a run outside the sign-off), and
+the sign-off run caught the fault by the row gain_error_gains.
+
+With ``tests/faults/logic_no_break.patch`` applied to a copy of the project, the sign-off run
+of commit 02209a4 read ``failures = 21`` and caught the fault, and the run of commit 2428ce3
+caught it again. In the run of commit 02209a4 the bench around the model counted 15 mismatches
+and the reset test 6, each one stage a's op line high in the first half clock of n = 0, where
+dm has just fallen.

@@ -659,7 +659,16 @@ of ``az_limit``.
 
 A gain change from 100 to 1000 settles with the main loop, whose time constant at gain 1000 is
 about 35 us, and needs 181 us to come within 1% of the final value. A change to a lower gain
-speeds the loop up, so the 43 and 49 us are mostly the 40 us of the chop average.
+speeds the loop up, so the 43 and 49 us are mostly the 40 us of the chop average. The same mode
+on the parameters of the model bench at ss_cold and ff_hot gives 252 and 127 us from 100 to
+1000, 44 and 43 us from 1000 to 10, and 54 and 45 us from 10 to 100, so the datasheet states
+the output valid 300 us after a change of code, and the logic bench reads every code from then.
+
+In the sign-off run of ``.ci/run`` in a fresh clone of commit 2428ce3, the model bench gave
+gain_match_pct 0.0093% (tt), 0.0150% (ss_cold) and 0.0075% (ff_hot), gain_match_gains_pct
+0.083% at tt (worst at gain 10, the model 9.9836 against 9.9919 from the operating points),
+clocked_nv 54.0, 54.6 and 50.1 nV/rtHz, converge_us 85, 126 and 40 us, and noise_1hz_ratio
+1.000 at every corner.
 
 The fitted ratio agrees with the analytic one within the fit's scatter, which has a standard
 deviation of 0.17 for a 12 s record. The fitted white level of 49.6 nV/rtHz is as uncertain,

@@ -12,7 +12,9 @@ devices are used except where a mismatch sample is named.
 
 The figures below come from ``make runs`` on the cells of commit 1a3fc06 (C_AZ of 28 units a
 side, the 8 um source unit, the larger mid_stage pair). The runs must be made again whenever
-the input stage or the nulling integrator changes.
+the input stage or the nulling integrator changes. The divider's switched taps and the zero
+resistor of C_M1 came later and change neither, and these runs were not made again on them,
+except ``make gains-run``, which was made on them.
 
 .. list-table::
    :header-rows: 1

@@ -46,18 +46,15 @@ module reset_tb;
   // samples
 
   task automatic sample(string when);
+    logic [20:0] lines;
     samples++;
-    for (int line = 0; line < 14; line++)
-      if ($isunknown(ph[line])) begin
+    lines = {tap, ph};
+    for (int line = 0; line < 21; line++)
+      if ($isunknown(lines[line])) begin
         unknowns++;
         if (unknowns <= REPORTED)
-          $display("unknown at %0.3f ns (%s): ph[%0d] is %b", $realtime, when, line, ph[line]);
-      end
-    for (int line = 0; line < 7; line++)
-      if ($isunknown(tap[line])) begin
-        unknowns++;
-        if (unknowns <= REPORTED)
-          $display("unknown at %0.3f ns (%s): tap[%0d] is %b", $realtime, when, line, tap[line]);
+          $display("unknown at %0.3f ns (%s): %s[%0d] is %b", $realtime, when,
+                   line < 14 ? "ph" : "tap", line < 14 ? line : line - 14, lines[line]);
       end
   endtask
 

@@ -5,7 +5,8 @@ current-sense channel of a power-management chip, on the SKY130 1.8 V devices. I
 0 to 10 mV by 100 around a 0.2 V reference, at an input common mode of -0.1 to 0.3 V. Two input
 stages are auto-zeroed in ping-pong by slow active nulling loops and chopped at 25 kHz, half the
 auto-zeroing frequency, with dump phases that keep switching transients from the output. The
-cells are hand-written SPICE, sized from ngspice gm/ID tables, and the timing generator is
+gain can be set to 10, 20, 50, 100, 200, 500 or 1000 by a 3-bit code, and reset selects 100.
+The cells are hand-written SPICE, sized from ngspice gm/ID tables, and the timing generator is
 synthesisable SystemVerilog that runs in every whole-circuit testbench through d_cosim.
 
 ```
@@ -14,69 +15,68 @@ synthesisable SystemVerilog that runs in every whole-circuit testbench through d
           └─► pp_stage b ──op/on──┘   (C_M2)        (C_M1)           │
                  │  ▲           ▲                                    │
         null_int a|b (C_AZ)   cmfb a|b          ref ◄─ gain_div ◄───┘ (fb tap)
- bias ─► every block             timing_gen (clk 3.2 MHz, rst_n) ─► 14 phase lines
+ bias ─► every block    timing_gen (clk 3.2 MHz, rst_n, gain[2:0]) ─► 14 phase lines, 7 tap lines
 ```
 
 ## Results
 
 Every row of the specification is met at the three corners (tt: 1.8 V, 27 C; ss_cold: ss,
 1.62 V, -40 C, resistors and capacitors high; ff_hot: ff, 1.98 V, 85 C, low), with 12 mismatch
-samples a corner for offset and CMRR, the stretch row offset_stretch included. Both ping-pong
-stages are simulated as the extraction of the drawn stage (capacitance only), and every other
-cell as its schematic. The nulling loop is slow-settling: each zeroing phase leaves 0.61 (tt),
-0.67 (ss_cold) and 0.53 (ff_hot) of an error. The step, offset and dc benches start from the
-integrators' settled state. The figures are the worst of each row from the `signoff run` of
-both configurations that `.ci/run` made in a fresh clone of commit 972172e with an empty HOME
-(rc 0, 18.6 minutes of wall time and 117.7 CPU-minutes on 8 cores; the same run of commit
-1a3fc06 took 21.3 minutes and 135.8 CPU-minutes and gave the same figures). Both
-`signoff/pp_stage.toml` and `signoff/yarrow.toml` ended SIGNOFF PASS, and every planted fault
-was caught. The stage's own row gain_ratio_corners was added after that run and comes from
-`signoff run signoff/pp_stage.toml -j 8` on the next commit (SIGNOFF PASS, 2.25 minutes, 16.7
-CPU-minutes).
-`signoff/pending` holds the parts not built yet. The datasheet is `doc/datasheet.rst`.
+samples a corner for offset, CMRR and the stage's gain ratio, the stretch rows included, and so
+is every row of the project. Both ping-pong stages are simulated as the extraction of the drawn
+stage (capacitance only), and every other cell as its schematic. The figures are the worst of
+each row from the `signoff run` of both configurations that `.ci/run` made in a fresh clone of
+commit 2428ce3 with an empty HOME (rc 0, 25.2 minutes of wall time and 151.7 CPU-minutes on
+8 cores). Both `signoff/pp_stage.toml` and `signoff/yarrow.toml` ended SIGNOFF PASS, and every
+planted fault was caught. `signoff/pending` holds the parts not built yet and one open finding.
+The datasheet is `doc/datasheet.rst`.
 
 | Row | Limit | Worst figure | At | Source |
 |---|---|---|---|---|
-| function_tt (step_v) | 0.98 to 1.02 V | 0.99965 V | tt | extracted stages |
-| function (step_v) | 0.98 to 1.02 V | 0.9989 V | ff_hot | extracted stages |
+| function_tt (step_v) | 0.98 to 1.02 V | 0.99966 V | tt | extracted stages |
+| function (step_v) | 0.98 to 1.02 V | 0.99891 V | ff_hot | extracted stages |
 | settling | at most 20 us | 13.32 us | tt | extracted stages |
-| offset | at most 20 uV | 3.51 uV | ss_cold, sample 12 | extracted stages |
-| offset_stretch | at most 5 uV (stretch) | 3.51 uV, met in all 108 readings | ss_cold, sample 12 | extracted stages |
-| cmrr | at least 100 dB | 137.4 dB, resolution-limited: at least 124 dB (`make cmrr-run`) | ss_cold, sample 5 | extracted stages |
-| gain_error | at most 2% | 0.230% | ff_hot | extracted stages |
-| switching_transient (out - ref) | at most 10 mV | 0.148 mV | ff_hot | extracted stages |
+| offset | at most 20 uV | 2.65 uV | ss_cold, sample 4 | extracted stages |
+| offset_stretch | at most 5 uV (stretch) | 2.65 uV, met in all 108 readings | ss_cold, sample 4 | extracted stages |
+| cmrr | at least 100 dB | 140.5 dB | ff_hot, sample 5 | extracted stages |
+| gain_error | at most 2% | 0.229% | ff_hot | extracted stages |
+| switching_transient (out - ref) | at most 10 mV | 0.154 mV | ff_hot | extracted stages |
 | supply_current | at most 500 uA | 331 uA | tt | extracted stages |
-| phase_margin | at least 50 deg | 87.4 deg | ff_hot, 1.98 V, 85 C | extracted stages |
-| loop_phase_margin | at least 50 deg | 60.1 deg | ff_hot, 1.62 V, -40 C | extracted stages |
+| phase_margin | at least 50 deg | 87.3 deg | ff_hot, 1.98 V, 85 C | extracted stages |
+| loop_phase_margin | at least 50 deg | 75.1 deg | ff_hot, 1.62 V, 85 C | extracted stages |
 | startup | 0.9 to 1.1 | 0.99993 | ff_hot, 1.98 V, -40 C | schematic (bias cell) |
 | noise (white_nv) | at most 60 nV/rtHz | 54.3 nV/rtHz | ss_cold, 1.62 V, 85 C | extracted stages, estimated from .noise |
-| model_gain_match | at most 0.3% | 0.0134% | ss_cold | model against extracted stages |
-| model_noise_stretch | at most 1.3 (stretch) | 1.103 | ss_cold | model |
+| model_gain_match | at most 0.3% | 0.0150% | ss_cold | model against extracted stages |
+| model_noise_stretch | at most 1.3 (stretch) | 1.000 | every corner | model parameters |
 | logic_bench | 0 failures | 0 | | RTL and model in Icarus |
 | logic_reset | 0 unknowns | 0 | | RTL in Icarus |
-| flow_slack | at least 0 ns | 0.11 ns (hold, fast corner) | ss_n40C_1v60 and ff_n40C_1v95 Liberty | routed timing generator |
+| flow_slack | at least 0 ns | 0.09 ns (hold, fast corner) | ss_n40C_1v60 and ff_n40C_1v95 Liberty | routed timing generator |
 | flow_violations | 0 | 0 | | routed timing generator |
-| clocked_noise (project row) | at most 60 nV/rtHz | 54.7 nV/rtHz | ss_cold | model, parameters from block runs |
-| handover (project row) | at most 10 mV | 2.62 mV | ss_cold, sample 1 | extracted stages |
-| gain_ratio (pp_stage alone) | at most 2% | 1.08% | tt, 1.62 V, -40 C, sample 1 | extracted stage, 12 samples at tt |
-| gain_ratio_corners (pp_stage alone, project row) | at most 2% | 1.12% | ss_cold, 1.62 V, -40 C, sample 1 | extracted stage, 12 samples a corner |
+| gain_ratio (pp_stage alone) | at most 2% | 1.12% | ss_cold, 1.62 V, -40 C, sample 1 | extracted stage, 12 samples a corner |
 | pp_stage DRC, LVS | 0 errors, match | 0 errors, match | | drawn stage |
+| clocked_noise (project row) | at most 60 nV/rtHz | 54.6 nV/rtHz | ss_cold | model, parameters from block runs |
+| handover (project row) | at most 10 mV | 1.99 mV | ss_cold, sample 3 | extracted stages |
+| gain_error_gains (project row) | at most 2% | 0.137% | ff_hot, gain 10 | extracted stages, operating points |
+| static_gain_check (project row) | at most 0.5% | 0.245% | ff_hot | operating points against clocked runs at gains 10 and 1000 |
+| phase_margin_gains (project row) | at least 50 deg | 60.8 deg | ff_hot, gain 10, 1.98 V, 85 C | extracted stages |
+| loop_phase_margin_gains (project row) | at least 50 deg | 63.6 deg | ff_hot, gain 10, 1.62 V, 85 C | extracted stages |
+| model_gain_match_gains (project row) | at most 0.3% | 0.083% | tt | model against operating points |
+| model_converge (project row) | at most 200 us | 126 us | ss_cold | model, raw offsets of the worst of 12 samples |
 
-The locked row gain_ratio draws its samples at tt alone, so the project's row
-gain_ratio_corners holds the same figure over 12 samples at every corner. The drawn stage measures 52,958 um2 (`doc/plots/pp_stage_layout.png`, drawn by
-`doc/plots/plot_layout.py`), larger than before because every source unit of the stage is now
-8 um long. The planted faults (the divider's tap one unit off, the start-up sense device on the
-wrong gate, a handover without its break in the timing generator, and a finger of the
-common-centroid array wired to the wrong pair) are caught by function_tt, startup, logic_bench
-and LVS. Reset must be held 70 us after the supply and bias are up, and the output is valid
-40 us after release, 117 us after the supply ramp starts at ss_cold (`make powerup-run`,
-`doc/runs.rst`, schematic). The ref pin takes a short current pulse at each input-switch edge,
-at most 1.18 uA peak and 1.68 fC per edge (ff_hot), read by the dc bench of the same run. The
-real-number model (`model/`, `doc/model.rst`) matches the transistors' closed-loop gain within
-0.014% at every corner, and puts the white input noise of the clocked amplifier at 54.0 (tt),
-54.7 (ss_cold) and 50.2 (ff_hot) nV/rtHz, of which thermal noise is 47.1, the nulling loop's
-noise 16.1 and the flicker folded from the chop frequency 20.9 nV/rtHz at tt. The step
-response at tt is `doc/plots/step.png` and the offset of every sample `doc/plots/offset.png`.
+The model takes every parameter from a run of its own block at the corner and reads no
+whole-loop run (`doc/model.rst`), and it runs with the raw offsets of the worst of 12 mismatch
+samples of its block runs (2.45 mV on stage a at tt). The drawn stage measures 52,958 um2
+(`doc/plots/pp_stage_layout.png`, drawn by `doc/plots/plot_layout.py`). The planted faults (the
+gain-100 tap switch on the wrong tap, the start-up sense device on the wrong gate, a handover
+without its break in the timing generator, two codes of the tap decode swapped, and a finger of
+the common-centroid array wired to the wrong pair) are caught by function_tt, startup,
+logic_bench, gain_error_gains and LVS. Reset must be held 70 us after the supply and bias are
+up, and the output is valid 40 us after release (`make powerup-run` at ss_cold, schematic, made
+before the gain taps). After a change of gain code the output is valid again within 300 us. At
+gain 10 the output carries spikes at the phase edges that grow with the input (23 mV at 90 mV
+in), so a 1 V step there never settles within 2%; this is listed in `signoff/pending`. The
+datasheet gives gain error, settling, phase margin and noise at every gain. The step response
+at tt is `doc/plots/step.png` and the offset of every sample `doc/plots/offset.png`.
 
 ## Commands
 
@@ -99,6 +99,8 @@ Other targets, outside CI:
 | `make logic` | the timing generator's bench around the real-number model and its reset test (`doc/logic.rst`) |
 | `make flow` | the stock OpenROAD flow on the timing generator, slow and fast corners (`doc/logic.rst`) |
 | `make model-records` | the model bench at tt, then the model's records: nulling-loop convergence, noise spectrum from 0.1 Hz to 25 kHz and transfer curve, with their plots (`doc/model.rst`, about 40 minutes) |
+| `make model-flicker` | the model bench at tt, then a 12 s noise record of the model fitted with white plus 1/f noise over 0.5 to 10 Hz (`doc/model.rst`, about 25 minutes) |
+| `make gains-run` | phase margins, white noise and a 1 V step at every gain at tt (`doc/runs.rst`) |
 
 ## Tools
 
