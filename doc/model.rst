@@ -403,7 +403,8 @@ netlist.
 
 The values above come from the block runs of the command bench ``model`` at tt (``signoff sim
 signoff/yarrow.toml model --corner tt``), on the schematic cells and the extracted layout of
-pp_stage. The nominal stage nulls itself with a g_AZ differential of under 1 nV, so the gates
+pp_stage. The model bench at tt in the sign-off run of ``.ci/run`` in a fresh clone of commit
+2428ce3 wrote the same values to every digit. The nominal stage nulls itself with a g_AZ differential of under 1 nV, so the gates
 are taken as equal. The model clips ``v_az`` to ``+-az_limit``. At sample 10 the stage needs
 ``vos_stage gm_in / gm_az`` = 82 mV of it.
 
