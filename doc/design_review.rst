@@ -390,9 +390,11 @@ ping-pong stages extracted and every other cell as its schematic.
      - noise_1hz_ratio comes from the model's white and flicker parameters as its equations
        give them; ``make model-flicker`` runs a 12 s record and fits white plus 1/f over 0.5 to
        10 Hz
-     - Row model_noise_stretch: 1.0000008 at tt (analytic); the 12 s record read 1.061 on a
-       parameter file of an earlier parameter script (``doc/model.rst``); ``tests/test_model.py``
-       injects a known flicker and reads it back within 10%
+     - Row model_noise_stretch: 1.000 at every corner (analytic); the 12 s record of
+       ``model/run.py flicker`` (the second step of ``make model-flicker``) read 1.062 on the
+       parameters of the sign-off run at tt
+       (``doc/model.rst``); ``tests/test_model.py`` injects a known flicker and reads it back
+       within 10%
    * - V4
      - The stage offsets in the model were nanovolts, so its nulling range and convergence were
        never tried on a millivolt raw offset

@@ -597,8 +597,9 @@ Programmable gain, raw offsets and noise at 1 Hz
 The modes in the table below ran on the parameter file that ``model/params.py`` wrote at tt
 (1.8 V, 27 C) in a run of the command bench ``model`` (``signoff sim signoff/yarrow.toml model
 --corner tt``). Its raw offsets are those of mismatch sample 10 (``vos_stage_a`` = -2.45 mV,
-``vos_stage_b`` = -0.98 mV), and its ``az_limit`` is 0.464 V. The flicker record ran on an
-earlier parameter file at tt whose noise parameters agree with these within 2%. CPU times are
+``vos_stage_b`` = -0.98 mV), and its ``az_limit`` is 0.464 V. The flicker record ran again on
+the parameter file of the model bench at tt in the sign-off run of ``.ci/run`` in a fresh clone
+of commit 2428ce3, whose values are the same. CPU times are
 those of one mode alone on a shared machine.
 
 .. list-table::
@@ -641,9 +642,10 @@ those of one mode alone on a shared machine.
      - ratio
      - 0.6 s
    * - noise_1hz_ratio_fitted
-     - 1.061, with a fitted white level of 49.6 nV/rtHz
+     - 1.062, with a fitted white level of 49.7 nV/rtHz (1.061 and 49.6 on an earlier
+       parameter file whose noise parameters agree within 2%)
      - flicker (``make model-flicker``, 12 s)
-     - 25 min
+     - 23 min
 
 The gains from 50 to 1000 sit 0.06% below ``1 / beta_G``, which is ``gm_in / gm_fb``. The gains
 of 10 and 20 sit 0.16% and 0.08% below it, because their inputs of up to 90 and 45 mV bend the
