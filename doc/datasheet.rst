@@ -179,7 +179,7 @@ the change. The main loop's time constant scales with the gain, so the 1 V step 
 
    * - Gain
      - Input for 1 V of output
-     - Gain error, worst of three corners
+     - Gain error, worst of three corners, inn at 0 V and inp driven, 0.1 to 0.9 V of output
      - Settling of a 1 V step to 2%, tt
      - Phase margin, main and internal loops, tt
      - White input noise, tt
@@ -289,7 +289,8 @@ Beside the rows, the same runs give these figures.
        within 1 uV of the settled one, on the raw offsets of the worst of 12 mismatch samples
      - 85 us (tt), 126 us (ss_cold), 40 us (ff_hot)
      - model bench, same run (row model_converge)
-   * - White input noise of the clocked amplifier, and its parts at tt
+   * - White input noise of the clocked amplifier in the model, and its parts at tt, both low
+       as the text below the table explains
      - 54.0 (tt), 54.6 (ss_cold) and 50.1 (ff_hot) nV/rtHz; at tt 47.1 thermal, 16.1 from the
        nulling loop and 20.9 of flicker folded from the chop frequency, in power
      - model bench, same run; the split from two noise runs of the model at tt on the former
@@ -314,9 +315,10 @@ The noise row holds the .noise estimate of one amplification phase, which is met
 corner. The model, which samples and chops the stages' noise as the phases do, gives the white
 input noise of the clocked amplifier (row clocked_noise), at most 54.6 nV/rtHz. The slow
 nulling loop keeps its sampled noise below f_AZ/2, and the larger part of the excess over the
-thermal floor is now the stage's flicker folded from the chop frequency. The model's spectrum
-and transfer records were made on the former, fast nulling loop and are not repeated here
-(``doc/model.rst``).
+thermal floor is the stage's flicker folded from the chop frequency. The model takes the
+stage's flicker as 1/f from its density at 1 Hz. The kit's flicker falls more slowly, so the
+folded part and the model's figures are low. The model's spectrum and transfer records were
+made on the former, fast nulling loop and are not repeated here (``doc/model.rst``).
 
 Plots
 -----

@@ -664,3 +664,7 @@ Minor findings
      - Reset asserts asynchronously and releases on a clock edge; the output is valid 40 us
        after release
      - ``tests/rtl/timing_gen_tb.sv``
+   * - The clocked-noise figures took the stage's flicker as 1/f from 1 Hz, though the kit's
+       falls more slowly, and the gain-error column omitted its drive
+     - The figures are stated as low and the column names its drive
+     - ``doc/datasheet.rst``, ``doc/model.rst``

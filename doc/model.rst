@@ -872,6 +872,6 @@ flicker densities set to zero, and the thermal part is the root sum of squares o
      - 54.0 nV/rtHz
      - the run with flicker
 
-The folded flicker is now the larger of the two clocked parts. Its share follows the stage's
-flicker corner, near 5.8 kHz at tt, so a figure near 50 nV/rtHz needs that corner below about
-3 kHz.
+The folded flicker is the larger of the two clocked parts. The model takes the stage's flicker
+as 1/f from its density at 1 Hz (``en_stage_flicker``). The kit's flicker falls more slowly, so
+the folded part and the figures of this table and of row clocked_noise are low.

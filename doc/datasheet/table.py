@@ -30,7 +30,7 @@ SOURCES = {
     "flow_slack": "routed timing generator (OpenROAD)",
     "flow_violations": "routed timing generator (OpenROAD)",
     "gain_ratio": "extracted stage",
-    "clocked_noise": "model, parameters from block runs",
+    "clocked_noise": "model, parameters from block runs, low as its flicker is taken as 1/f from 1 Hz",
     "handover": "transistors, input stages extracted",
     "gain_error_gains": "transistors, input stages extracted, operating points",
     "static_gain_check": "transistors, input stages extracted, operating points against clocked runs",

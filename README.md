@@ -54,7 +54,7 @@ The datasheet is `doc/datasheet.rst`.
 | flow_violations | 0 | 0 | | routed timing generator |
 | gain_ratio (pp_stage alone) | at most 2% | 1.12% | ss_cold, 1.62 V, -40 C, sample 1 | extracted stage, 12 samples a corner |
 | pp_stage DRC, LVS | 0 errors, match | 0 errors, match | | drawn stage |
-| clocked_noise (project row) | at most 60 nV/rtHz | 54.6 nV/rtHz | ss_cold | model, parameters from block runs |
+| clocked_noise (project row) | at most 60 nV/rtHz | 54.6 nV/rtHz | ss_cold | model, parameters from block runs, low because the model takes the stage's flicker as 1/f from 1 Hz and the kit's flicker falls more slowly |
 | handover (project row) | at most 10 mV | 1.99 mV | ss_cold, sample 3 | extracted stages |
 | gain_error_gains (project row) | at most 2% | 0.137% | ff_hot, gain 10 | extracted stages, operating points |
 | static_gain_check (project row) | at most 0.5% | 0.245% | ff_hot | operating points against clocked runs at gains 10 and 1000 |
