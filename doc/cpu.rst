@@ -16,6 +16,16 @@ offset, dc and step runs logged, the model bench's own log of its CPU, the gains
 measured CPU a corner, and for the stability, noise and startup decks the CPU time of one run
 with eight side by side (table below) times the runs.
 
+The run of ``.ci/run`` in a fresh clone of commit ca9a957, whose circuit, benches and figures
+are those of 2428ce3, took 30.2 minutes of wall time on 8 cores, 171.5 minutes of user and
+5.9 minutes of system time (177.3 CPU-minutes, rc 0), measured with ``/usr/bin/time``. That is
+over the 30 minutes and within 3 CPU-minutes of the 180, so it stands in ``signoff/pending``
+as ``ci_run_time``. The offset, dc and step runs logged 20, 23 and 35% more analysis time a
+run than in the run of 2428ce3 for the same decks, and the whole run took 17% more CPU, which
+points to a slower machine rather than more work. The offset bench and the planted faults went
+over their allotments. The last column gives what this run's logs hold, and a dash where a
+bench logs nothing.
+
 .. list-table::
    :header-rows: 1
 
@@ -24,67 +34,82 @@ with eight side by side (table below) times the runs.
      - CPU a run
      - Estimate
      - Allotment
+     - Logged in the run of ca9a957
    * - offset
      - 108 transients of 85 us, each after a reset operating point
      - 28 s analysis, logged
      - 51 min, and about 2 min of operating points
      - 58 min
+     - 60.6 min analysis in 108 runs (33.7 s a run), operating points not logged
    * - stability
      - 36 (12 at gain 100, 24 at gains 10 and 1000)
      - 38.2 s, eight side by side
      - 23 min
      - 26 min
+     - -
    * - stage (``signoff/pp_stage.toml``)
      - 144 (12 samples at four supply and temperature points, at each corner)
      - about 6 s
      - 16 min, with DRC, LVS and extraction
      - 18 min
+     - -
    * - model
      - 3 corners
      - block runs 76 to 94 s, transistor runs 60 to 61 s, operating points at every gain 18 to
        25 s, model noise 58 s, model gains and convergence 2 s, logged
      - 11 min
      - 14 min
+     - 13.1 min (block runs 4.4, transistor runs 4.0, operating points 1.2, model noise 3.4,
+       model gains and convergence 0.1)
    * - dc
      - 18 transients of 85 us
      - 26 s analysis, logged
      - 8 min
      - 10 min
+     - 9.6 min analysis in 18 runs
    * - gains
      - 3 corners: 14 operating points and 4 clocked transients each
      - 147 to 158 s a corner, measured alone
      - 8 min
      - 10 min
+     - 8.2 min (143 to 181 s a corner)
    * - noise
      - 12
      - 11.8 s, eight side by side
      - 2.4 min
      - 4 min
+     - -
    * - step
      - 3 transients of 125 us
      - 39.5 s analysis, logged
      - 2 min
      - 4 min
+     - 2.7 min analysis in 3 runs
    * - startup
      - 12
      - 2.1 s
      - 0.4 min
      - 1 min
+     - -
    * - logic and flow
      - one command each
      - 
      - about 3 min
      - 6 min
+     - -
    * - planted faults
      - 5, of which the decode fault reruns the gains bench at three corners
      - 
      - about 10 min
      - 12 min
+     - at least 12.3 min (decode fault 9.9, divider fault 1.0, logic fault 1.4, start-up fault
+       not logged)
    * - build, unit and Icarus tests, DRC, LVS and extraction
      - 
      - 
      - about 5 min
      - 9 min
+     - -
 
 Measurements of single runs
 ---------------------------

@@ -28,7 +28,9 @@ stage (capacitance only), and every other cell as its schematic. The figures are
 each row from the `signoff run` of both configurations that `.ci/run` made in a fresh clone of
 commit 2428ce3 with an empty HOME (rc 0, 25.2 minutes of wall time and 151.7 CPU-minutes on
 8 cores). Both `signoff/pp_stage.toml` and `signoff/yarrow.toml` ended SIGNOFF PASS, and every
-planted fault was caught. `signoff/pending` holds the parts not built yet and one open finding.
+planted fault was caught. A later run of `.ci/run` on commit ca9a957 gave the same figures but took
+30.2 minutes and 177.3 CPU-minutes (`doc/cpu.rst`). `signoff/pending` holds the parts not built
+yet and two open findings, the gain-10 step and that run time.
 The datasheet is `doc/datasheet.rst`.
 
 | Row | Limit | Worst figure | At | Source |
